@@ -1,0 +1,27 @@
+* Readout front end for the sense and droop benches: bias, replica, pixel, integrator, follower load
+* Phases repeat every 1.6 us (320 cycles of 5 ns) and reach the switches through kit buffers.
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 1u
+
+Xbias iref vbn vcas vdd vss bias
+Xreplica vcas vrst vdd vss replica
+Xpixel col plate vrst sel rst vss pixel
+Xintegrator col n1 vcas pre_b smp_b hrst_b vdd vss integrator
+Xsignal n1 vs vbn vdd vss follower
+Cwire_vs vs vss 5f
+
+Xelectrolyte plate ph cal electrolyte cpass={cpass} qtrap={qtrap} ttrap={ttrap}
+
+* phase drivers
+Vpre pre_in 0 PULSE({vdd} 0 40n 100p 100p 40n 1600n)
+Vhrst hrst_in 0 PULSE({vdd} 0 1320n 100p 100p 40n 1600n)
+Vsmp smp_in 0 PULSE({vdd} 0 1400n 100p 100p 200n 1600n)
+Vrst rst_in 0 PWL(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)
+Vsel sel_in 0 {vdd}
+Xbuf_pre pre_b pre_in vdd vss sg13g2_buf_1
+Xbuf_hrst hrst_b hrst_in vdd vss sg13g2_buf_1
+Xbuf_smp smp_b smp_in vdd vss sg13g2_buf_1
+Xbuf_rst rst rst_in vdd vss sg13g2_buf_1
+Xbuf_sel sel sel_in vdd vss sg13g2_buf_1

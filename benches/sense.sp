@@ -1,0 +1,52 @@
+Beakion sensitivity at N1: reset at pH 7.0, then N1 sampled at pH 6.75, 7.25 and 7.0
+.include benches/frontend.inc
+.include benches/electrolyte.inc
+
+.param cpass=10f qtrap=0 ttrap=1 t_release=480n t_cal=520n
+
+* pH steps at the start of frames 1, 2 and 3; each sample is read in the next frame while N1 holds it
+Vph ph 0 PWL(0 7.0 1600n 7.0 1610n 6.75 3200n 6.75 3210n 7.25 4800n 7.25 4810n 7.0)
+Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
+
+.control
+set num_threads=1
+option method=gear
+
+* passivation set for a coupling of 0.308 from the floating gate's own capacitance
+tran 0.5n 560n
+meas tran fg_before_step find v(plate) at=515n
+meas tran fg_after_step find v(plate) at=555n
+let coupling_guess = (fg_after_step - fg_before_step) / 0.01
+let cpass_guess = 10e-15
+let cfg = cpass_guess * (1 - coupling_guess) / coupling_guess
+let cpass_set = cfg * 0.308 / (1 - 0.308)
+echo "cfg_ff = $&cfg"
+alterparam cpass = $&cpass_set
+alterparam t_cal = 7420n
+reset
+
+tran 0.5n 7460n
+meas tran fg_reset find v(plate) at=470n
+meas tran fg_released find v(plate) at=560n
+meas tran n1_675 find v(n1) at=4200n
+meas tran n1_725 find v(n1) at=5800n
+meas tran n1_700 find v(n1) at=7400n
+meas tran col_700 find v(col) at=7000n
+meas tran vrst_700 find v(vrst) at=7000n
+meas tran fg_cal0 find v(plate) at=7418n
+meas tran fg_cal1 find v(plate) at=7455n
+let sens_mv_per_ph = (n1_725 - n1_675) / 0.5 * 1000
+meas tran vdd_700 find v(vdd) at=7400n
+let dv1_mv = (vdd_700 - n1_700) * 1000
+let fg_release_mv = (fg_released - fg_reset) * 1000
+let col_offset_mv = (col_700 - vrst_700) * 1000
+let coupling = (fg_cal1 - fg_cal0) / 0.01
+let vrst_mv = vrst_700 * 1000
+echo "sens_mv_per_ph = $&sens_mv_per_ph"
+echo "dv1_mv = $&dv1_mv"
+echo "fg_release_mv = $&fg_release_mv"
+echo "col_offset_mv = $&col_offset_mv"
+echo "coupling = $&coupling"
+echo "vrst_mv = $&vrst_mv"
+.endc
+.end
