@@ -1,0 +1,182 @@
+"""Input-referred noise of one pH reading, estimated from .noise runs plus kT/C and quantization.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so each clocked
+stage is taken at its operating point and its spectrum weighted by how the conversion samples it."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from beakion import measure
+
+CYCLE = 5e-9
+FRAME = 320 * CYCLE
+WINDOW = 304 * CYCLE
+BASELINE = 16
+CROSSING_CYCLES = 190
+KELVIN_OFFSET = 273.15
+
+
+class Run:
+    """One ngspice run in its own folder, with the corner's header and the cells under test."""
+
+    def __init__(self, folder, header, netlist, stdcells):
+        self.folder, self.header, self.netlist, self.stdcells = Path(folder), Path(header), Path(netlist), stdcells
+
+    def __call__(self, name, body, names):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"Beakion noise bench: {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                        f".include \"{self.stdcells}\"\n{body}\n.end\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=1200)
+        log = self.folder / f"{name}.log"
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"(?im)^\s*error|failed!|singular matrix|timestep too small", done.stdout + done.stderr):
+            raise measure.MeasureError(f"ngspice failed in {name}; see {log}")
+        return measure.read_figures(done.stdout, names)
+
+
+def deck_body(path):
+    """A bench deck less its title line and .end, to run under this bench's header."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def subcircuit_device(netlist_text, cell, device):
+    """w and l, in metres, of one cap_cmim instance inside a subcircuit of the netlist."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+    line = re.search(rf"(?im)^{device}\s.*cap_cmim.*$", body[1])
+    if not line:
+        raise measure.MeasureError(f"no cap_cmim {device} in {cell}")
+    size = dict(re.findall(r"\b([wl])\s*=\s*([\d.]+)u\b", line[0]))
+    if set(size) != {"w", "l"}:
+        raise measure.MeasureError(f"{device} in {cell} has no plain w and l in um: {line[0]}")
+    return float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
+
+
+def main():
+    folder, corner_vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + KELVIN_OFFSET
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    run = Run(folder, os.environ["SIGNOFF_HEADER"], netlist, stdcells)
+    root = Path(__file__).resolve().parent.parent
+
+    # sensitivity and operating point
+    sense = run("sense", deck_body(root / "benches/sense.sp"),
+                ["sens_mv_per_ph", "fg_released", "col_700", "vrst_700", "n1_700"])
+    sensitivity = sense["sens_mv_per_ph"]
+
+    # integration and ramp capacitors at this corner
+    text = netlist.read_text()
+    sizes = {"c0": subcircuit_device(text, "integrator", "XC0"), "chold": subcircuit_device(text, "integrator", "XCH"),
+             "cramp": subcircuit_device(text, "ramp_gen", "XCR")}
+    lines = [f"X{name} {name} 0 cap_cmim w={w} l={l}\nV{name} {name} 0 dc 0 ac 1" for name, (w, l) in sizes.items()]
+    probes = "\n".join(f"let {name} = abs(imag(i(v{name}))) / (2 * pi * 1e6)\necho \"{name} = $&{name}\"" for name in sizes)
+    capacitors = run("capacitors", "\n".join(lines) + f"\n.control\nac lin 1 1e6 1e6\n{probes}\n.endc", list(sizes))
+    c_integration = capacitors["c0"] + capacitors["chold"]
+
+    # pixel current noise at its operating point after reset
+    run("pixel", f"""
+Vfg fg 0 dc {sense['fg_released']} ac 1
+Vcol col_source 0 {sense['col_700']}
+Vsense col_source col 0
+Vrst_level vrst 0 {sense['vrst_700']}
+Vsel sel 0 {corner_vdd}
+Xpixel col fg vrst sel 0 0 pixel
+Hout out 0 Vsense 1
+.control
+option sparse
+op
+let ipix = abs(i(vsense))
+echo "ipix = $&ipix"
+noise v(out) vfg dec 40 10 1e9
+setplot noise1
+wrdata pixel_noise.txt onoise_spectrum
+.endc""", ["ipix"])
+    frequency, power = measure.spectrum(folder / "pixel_noise.txt")
+    pixel_total = measure.integrated_variance(frequency, power, WINDOW, FRAME, BASELINE)
+    white = float(power[(frequency >= 1e5) & (frequency <= 1e6)].mean())
+    pixel_white = measure.integrated_variance(frequency, power * 0 + white, WINDOW, FRAME, BASELINE)
+    shot = math.sqrt(pixel_white) / c_integration
+    flicker = math.sqrt(max(pixel_total - pixel_white, 0)) / c_integration
+
+    # follower output noise, loaded by a comparator input
+    follower = run("follower", f"""
+Vdd vdd 0 {corner_vdd}
+Iref vdd iref 1u
+Xbias iref vbn vcas vdd 0 bias
+Xreplica vcas vrst vdd 0 replica
+Vin n1 0 dc {sense['n1_700']} ac 1
+Xfollower n1 vs vbn vdd 0 follower
+Vother vr 0 dc {sense['n1_700'] - 0.4}
+Vclock clock 0 0
+Xcomparator vs vr clock out vdd 0 comparator
+.control
+option sparse
+ac lin 1 1e3 1e3
+let gain = abs(v(vs))
+echo "gain = $&gain"
+noise v(vs) vin dec 40 10 1e10
+setplot noise1
+wrdata follower_noise.txt onoise_spectrum
+.endc""", ["gain"])
+    frequency, power = measure.spectrum(folder / "follower_noise.txt")
+    sampled = measure.integrated_variance(frequency, power, None, FRAME, BASELINE)
+    follower_noise = math.sqrt(2 * sampled) / follower["gain"]
+
+    # ramp sink current over the ramp, and the reset's kT/C
+    ramp = run("ramp", f"""
+Vdd vdd 0 {corner_vdd}
+Iref vdd iref 1u
+Xbias iref vbn vcas vdd 0 bias
+Xreplica vcas vrst vdd 0 replica
+Vramp ramp_source 0 {corner_vdd - 0.2}
+Vsense ramp_source vramp 0
+Venable enable 0 {corner_vdd}
+Vreset reset_b 0 {corner_vdd}
+Xramp vramp reset_b enable vbn vdd 0 ramp_gen
+Hout out 0 Vsense 1
+.control
+option sparse
+op
+let iramp = abs(i(vsense))
+echo "iramp = $&iramp"
+noise v(out) venable dec 40 10 1e9
+setplot noise1
+wrdata ramp_noise.txt onoise_spectrum
+.endc""", ["iramp"])
+    frequency, power = measure.spectrum(folder / "ramp_noise.txt")
+    ramp_current = measure.integrated_variance(frequency, power, CROSSING_CYCLES * CYCLE, FRAME, BASELINE)
+    baseline_factor = math.sqrt(1 + 1 / BASELINE)
+    ramp_noise = math.hypot(math.sqrt(ramp_current) / capacitors["cramp"],
+                            measure.kt_over_c(capacitors["cramp"], kelvin) * baseline_factor)
+
+    # sampled kT/C of precharge, hold reset and the sample switch opening
+    ktc = baseline_factor * math.hypot(measure.kt_over_c(c_integration, kelvin), measure.kt_over_c(capacitors["chold"], kelvin))
+
+    lsb = ramp["iramp"] * CYCLE / capacitors["cramp"]
+    quantization = baseline_factor * lsb / math.sqrt(12)
+
+    comparator = comparator_noise(run, corner_vdd, sense, kelvin) * baseline_factor / follower["gain"]
+
+    terms = {"ktc_mv": ktc, "shot_mv": shot, "flicker_mv": flicker, "follower_mv": follower_noise,
+             "comparator_mv": comparator, "ramp_mv": ramp_noise, "quantization_mv": quantization}
+    reading = measure.quadrature(terms.values())
+    for name, value in terms.items():
+        print(f"{name} = {value * 1e3:.4g}")
+    print(f"lsb_mv = {lsb * 1e3:.4g}")
+    print(f"reading_mv = {reading * 1e3:.4g}")
+    print(f"sens_mv_per_ph = {sensitivity:.4g}")
+    print(f"noise_ph_rms = {reading * 1e3 / sensitivity:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+import math
+
+import numpy
+import pytest
+
+from beakion import measure
+
+CHARGE = 1.602176634e-19
+
+
+def white(level, low=1.0, high=1e10, points=200):
+    frequency = numpy.geomspace(low, high, points)
+    return frequency, numpy.full_like(frequency, level)
+
+
+def test_white_current_over_window_gives_shot_charge():
+    current, window = 30e-9, 1.52e-6
+    frequency, power = white(2 * CHARGE * current)
+    variance = measure.integrated_variance(frequency, power, window)
+    assert variance == pytest.approx(CHARGE * current * window, rel=0.01)
+
+
+def test_window_length_scales_variance():
+    frequency, power = white(1e-26)
+    short = measure.integrated_variance(frequency, power, 1e-6)
+    long = measure.integrated_variance(frequency, power, 2e-6)
+    assert long / short == pytest.approx(2.0, rel=0.01)
+
+
+def test_baseline_of_sixteen_adds_one_sixteenth_for_white_noise():
+    frequency, power = white(1e-26)
+    alone = measure.integrated_variance(frequency, power, 1.52e-6)
+    read = measure.integrated_variance(frequency, power, 1.52e-6, 1.6e-6, 16)
+    assert read / alone == pytest.approx(1 + 1 / 16, rel=0.01)
+
+
+def test_baseline_removes_most_of_a_slow_drift():
+    frequency = numpy.geomspace(1.0, 1e9, 400)
+    power = 1e-20 / frequency**2
+    alone = measure.integrated_variance(frequency, power, 1.52e-6)
+    read = measure.integrated_variance(frequency, power, 1.52e-6, 1.6e-6, 16)
+    assert read < alone / 100
+
+
+def test_sampled_white_noise_over_band():
+    frequency, power = white(1e-12, 1.0, 1e6, 50)
+    assert measure.rms_over_band(frequency, power, 10.0, 1e6) == pytest.approx(math.sqrt(1e-12 * (1e6 - 10)), rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_over_band(frequency, power, 10.0, 1e7)
+
+
+def test_kt_over_c():
+    assert measure.kt_over_c(100e-15, 300.0) == pytest.approx(203.5e-6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.kt_over_c(0.0, 300.0)
+
+
+def test_quadrature():
+    assert measure.quadrature([3.0, 4.0]) == pytest.approx(5.0)
+
+
+def test_figures_are_read_and_the_last_print_wins():
+    text = "noise = 1\nsens_mv_per_ph   =  1.4e+02 from=1\nnoise = 2.5\n"
+    assert measure.read_figures(text, ["noise", "sens_mv_per_ph"]) == {"noise": 2.5, "sens_mv_per_ph": 140.0}
+
+
+@pytest.mark.parametrize("text", ["", "noise = \n", "noise = abc\n", "noise = nan\n", "other = 1\n"])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(text, ["noise"])
+
+
+def test_spectrum_squares_the_density(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("10 2e-9\n100 1e-9\n")
+    frequency, power = measure.spectrum(path)
+    assert list(frequency) == [10, 100]
+    assert power[0] == pytest.approx(4e-18)
+
+
+@pytest.mark.parametrize("text", ["10 1e-9\n", "10 1e-9\n100\n", "10 1e-9\n100 x\n", "100 1e-9\n10 1e-9\n", "10 -1\n100 1\n"])
+def test_garbled_spectrum_fails(tmp_path, text):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.spectrum(path)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.spectrum(tmp_path / "absent.txt")
