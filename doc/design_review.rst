@@ -1,0 +1,152 @@
+Design review
+=============
+
+The column plan was reviewed before any circuit existed, by reviewers who had
+only the specification, the locked limits and the plan. Every finding was
+worked by hand from the kit's models and Liberty files, so its figures were
+estimates until a bench measured them. The plan was fixed before design began.
+The table keeps each finding, the fix, and the test or run that covers it.
+"Runs" says whether that test exists and runs now.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - DR1
+     - ISFET gate-drain tunnelling with the drain precharged to VDD and FG near
+       0.3 V leaks 2.5 to 3.7 pA at ff, 70 C, which moves FG 2.3 to 3.4 mV in
+       20 us against 0.3 mV.
+     - high
+     - Cascode MC holds COL near VRST. The ISFET is 1u/4u so that VRST, and
+       with it the gate-to-channel tunnelling, stays low (about 0.1 V at ff).
+     - droop bench, row fg_droop at ff, 70 C; prints the FG leakage current
+     - yes
+   * - DR2
+     - Without a cascode, FG follows N0 through C_gd (2 to 6% of a 0.5 V swing)
+       and the slow-corner sensitivity falls to 90 to 109 mV/pH.
+     - high
+     - Same cascode MC, so the drain seen by FG does not swing.
+     - rows sensitivity and column_step at every corner
+     - yes
+   * - DR3
+     - FGRST straight from the bench froze FG at an arbitrary phase of N0.
+     - high
+     - column_ctrl takes FGRST as a request and releases RST at cycle 96; the
+       codes integrated under reset are not flagged valid.
+     - Icarus test, FGRST requests in every 8-cycle slot; column bench
+     - yes
+   * - DR4
+     - A minimum MN2 injects about 8 mV onto FG at ff.
+     - medium
+     - A 40 fF MIM capacitor on FG (the passivation is set against the sum);
+       the sense bench measured 1.4 to 2.4 mV.
+     - sense bench prints fg_release_mv at every corner
+     - yes
+   * - DR5
+     - A NAND SR latch behind a StrongARM whose outputs rest low reads 1 at the
+       start of every conversion.
+     - high
+     - Inverters ahead of the NAND latch, or a NOR latch.
+     - comparator deck (OUT holds through reset); column rows
+     - yes
+   * - DR6
+     - A stale "below" decision in the comparator and synchroniser froze the
+       count at 0 or 1; a crossing at 254 or 255 arrived after capture.
+     - high
+     - One comparator clock at cycle 304 with the ramp at VDD, synchroniser
+       cleared before cycle 0, capture armed from count 2 through 257 less
+       the latency, 255 with no crossing.
+     - Icarus test cases: crossing at 0, 255, none, stale decision
+     - yes
+   * - DR7
+     - Logic power of the first plan came to 86 uW, the column to 98 uW.
+     - high
+     - One ripple count as timebase and count, phase registers clocked every
+       8 cycles, gated synchroniser, code captured once.
+     - power bench on the synthesised logic as transistors
+     - yes
+   * - DR8
+     - Removing the FG reset's kT/C needs a baseline, which doubled the
+       per-conversion variance; one reading came to 0.016 to 0.017 pH.
+     - high
+     - A reading is one conversion less the mean of 16 after reset; terms are
+       referred to N1 through the measured follower gain.
+     - noise bench prints each term in mV at N1 and the reading in pH
+     - yes
+   * - DR9
+     - With cap_wcs, 2% coupling and n = 1.4 the slow corner gave 104 mV/pH
+       and a 15.8-code step.
+     - medium
+     - Cascode equalises pixel and replica V_DS; code near 190 at pH 7.
+     - rows sensitivity and column_step at ss
+     - yes
+   * - DR10
+     - Follower headroom with slow MOS and bcs passives at 1.08 V, 0 C: N1 at
+       0.60 V for code 245 leaves 0.05 to 0.12 V on the sink.
+     - medium
+     - Follower V_GS + V_DSsat within 0.5 V at ss, 0 C, 1 uA, input 0.6 V
+       (the follower deck measured 0.40 V).
+     - the crossings run before the corners close
+     - no, with the corner work
+   * - DR11
+     - About 1,500 PSP devices over 3.7 us took 17 to 33 minutes.
+     - medium
+     - About 700 logic transistors, one conversion after reset, started first.
+     - power bench; CI time in the README
+     - yes
+   * - DR12
+     - Two reads exactly 20 us apart sit 160 cycles apart in the conversion.
+     - low
+     - Read FG 13 conversions (20.8 us) apart at the same cycle.
+     - droop bench
+     - yes
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R2.1
+     - A ripple count can be captured mid-ripple (127 seen as 120 or 0), and a
+       flow clock defined on CLK alone leaves the later stages, the phase
+       registers and the capture unconstrained.
+     - high
+     - The code is captured on the falling CLK edge, once the ripple has
+       settled. Generated clocks for every ripple stage and a flow that fails
+       on an unconstrained endpoint come with the flow.
+     - flow rows (not built yet, listed in signoff/pending)
+     - no
+   * - R2.2
+     - Discarding one conversion after an FG reset leaves a second code that
+       was integrated partly under reset.
+     - medium
+     - VALID stays low from the request through the second cycle 264 after
+       the release.
+     - Icarus test, valid suppression after every request phase
+     - yes
+   * - R2.3
+     - A 16-conversion baseline outlasts the 20 us droop window, and droop was
+       missing from the error budget.
+     - medium
+     - The droop bench measured 0.05 mV in 20.8 us at ff, 70 C, which is
+       0.002 pH over a 16-conversion baseline. Droop goes into the error
+       budget with the valid reading time after reset.
+     - droop bench; error budget (not built yet, listed)
+     - partly

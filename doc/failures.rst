@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the column, what caused it, and
+the fix. Figures are from the schematic unless an entry says otherwise.
+
+Pixel current 33% above I_REP at ff, 70 C
+    The replica's row-select copy had its gate on VCAS, about 0.25 V at ff,
+    so it dropped 10 mV in weak inversion and the replica ISFET needed that
+    much more gate voltage than the pixel. Its gate now goes to VDD like the
+    pixel's select, and the replica has a VDD port for it.
+
+FG reset injection of 8 mV
+    The ISFET gate is only 12 fF in weak inversion, and MN2's channel charge
+    and overlap put 8 mV on it at release. A 40 fF MIM capacitor on FG brings
+    the step to 1.4 to 2.4 mV over the corners. The passivation is set
+    against the total, so the coupling stays at 0.308.
+
+FG droop of 0.25 mV in 20.8 us at ff, 70 C
+    The injection left FG a few mV below VRST, and MN2's off-state channel
+    pulled it back toward VRST. The same 40 fF capacitor cut both the offset
+    and the rate, and the droop fell to 0.05 mV.
+
+Sample switch put 50 to 70 mV on N1
+    S0 was 0.3u/2u for low leakage, and its channel charge went onto the hold
+    capacitor when it opened. It is now 0.15u/1u, which still leaks only
+    about 30 pA at ff, 70 C.
+
+Mirror currents moved 4 to 20% with V_DS
+    Plain lv mirrors drift with drain voltage even at L = 16u. The 100 nA
+    copy, the ramp sink and the PMOS mirror are now self-cascodes, and I_REP
+    moves 0.3 to 0.4% from 1.08 to 1.32 V.
+
+Width ratios gave wrong mirror currents
+    lv current is not proportional to W (a 32u PMOS carried less than a 16u
+    one). Every ratio is now made of identical units as separate instances.
+
+Ramp dropped 43 mV at its start
+    The enable switch above the ramp sink took charge from C_ramp, and a
+    1u/2u reset PMOS added 32 mV when it opened. The sink current is now
+    steered between VRAMP and VDD, and the reset PMOS is 0.3u/0.5u. The ramp
+    INL fell from 10.6% to 0.11 to 0.14%.
+
+Ramp started 5 cycles late
+    With the enable switch at the sink's foot, the sink's inner node had to
+    discharge before current flowed. Steering the current, as above, fixed it.
+
+Logic reset never reached the flops in co-simulation
+    d_cosim starts every input at 0 without an event, so the asynchronous
+    reset saw no falling edge and the count stayed unknown. The co-simulated
+    top, column_ctrl_cosim, gives the internal reset an edge at 10 ps.
+
+Code unknown after reset
+    hrst_b is low from reset until cycle 0, so the code latches were open onto
+    capture latches that held no value yet. The capture latches now reset to
+    the value that reads as code 0.
+
+Yosys SPICE netlist unusable
+    write_spice knew neither the kit's pin order nor its supply pins, and
+    wrote no subcircuit line. The cells are read from the Liberty with stub
+    modules in the kit's pin order, and a script adds VDD, VSS and the
+    subcircuit lines.
+
+Co-simulated logic lost its ports
+    A second analysis in the same ngspice session (an AC run, or a reset and
+    a second transient) started Icarus again, and d_cosim then found no ports
+    ("input counts 4/0"). The column bench now runs one transient only, so
+    its passivation is built as a fixed share of the FG capacitance instead of
+    being measured first.
