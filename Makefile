@@ -1,7 +1,7 @@
 # Logic of the column: simulation, synthesis and co-simulation
 
 PDK_ROOT ?= /opt/pdk
-PDK      ?= ihp-sg13g2
+PDK      = ihp-sg13g2
 export PDK_ROOT PDK
 
 IVERILOG = iverilog -g2012

@@ -88,6 +88,14 @@ def integrated_variance(frequency, power, window, period=None, baseline=0, point
     return float(numpy.trapezoid(density * gain, grid))
 
 
+def pair_input_variance(frequency, power, integration):
+    """Input-referred variance of a differential pair (two devices of density power, V^2/Hz each)
+    that integrates its input for integration seconds, as a StrongARM does before it regenerates."""
+    if integration <= 0:
+        raise MeasureError(f"integration time {integration} s is not positive")
+    return 2 * integrated_variance(frequency, power, integration) / integration**2
+
+
 def kt_over_c(capacitance, kelvin):
     """The rms voltage of kT/C noise."""
     if capacitance <= 0:

@@ -43,18 +43,66 @@ def deck_body(path):
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
-def subcircuit_device(netlist_text, cell, device):
-    """w and l, in metres, of one cap_cmim instance inside a subcircuit of the netlist."""
+def subcircuit_device(netlist_text, cell, device, model="cap_cmim"):
+    """w and l, in metres, of one instance of model inside a subcircuit of the netlist."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
     if not body:
         raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
-    line = re.search(rf"(?im)^{device}\s.*cap_cmim.*$", body[1])
+    line = re.search(rf"(?im)^{device}\s.*{model}.*$", body[1])
     if not line:
-        raise measure.MeasureError(f"no cap_cmim {device} in {cell}")
+        raise measure.MeasureError(f"no {model} {device} in {cell}")
     size = dict(re.findall(r"\b([wl])\s*=\s*([\d.]+)u\b", line[0]))
     if set(size) != {"w", "l"}:
         raise measure.MeasureError(f"{device} in {cell} has no plain w and l in um: {line[0]}")
     return float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
+
+
+def comparator_noise(run, netlist_text, folder, vdd, level):
+    """Input-referred noise of the StrongARM, from its input pair integrating for the regeneration delay.
+
+    The pair's input noise density comes from .noise of one input device at the evaluation bias
+    (gate at the crossing level, source at VDD, drain low), counted twice for the pair. It is
+    integrated over the time from the clock edge until the outputs reach 0.4 V, which a transient
+    of the comparator measures with both inputs at the crossing level."""
+    width, length = subcircuit_device(netlist_text, "comparator", "XM1", "sg13_lv_pmos")
+    delay = run("comparator_delay", f"""
+Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+Xbias iref vbn vcas vdd 0 bias
+Xreplica vcas vrst vdd 0 replica
+Vin n1 0 {level}
+Xsignal n1 vs vbn vdd 0 follower
+Xramp_side n1 vr vbn vdd 0 follower
+Vclock clock_in 0 PWL(0 0 10n 0 10.05n {vdd})
+Xclock clock clock_in vdd 0 sg13g2_buf_1
+Xcomparator vs vr clock out vdd 0 comparator
+.control
+tran 5p 12n
+meas tran edge when v(clock)={vdd / 2} rise=1
+meas tran outputs when v(xcomparator.outp)=0.4 rise=1
+meas tran level_vs find v(vs) at=9.9n
+let integration_ns = (outputs - edge) * 1e9
+echo "integration_ns = $&integration_ns"
+echo "level_vs = $&level_vs"
+.endc""", ["integration_ns", "level_vs"])
+    integration = delay["integration_ns"] * 1e-9
+    if not 0 < integration < 2.5e-9:
+        raise measure.MeasureError(f"comparator integration time {integration} s is outside the clock's high phase")
+    run("comparator_pair", f"""
+Vdd vdd 0 {vdd}
+Vgate gate 0 dc {delay['level_vs']} ac 1
+Vdrain drain_source 0 0.2
+Vsense drain drain_source 0
+Xinput drain gate vdd vdd sg13_lv_pmos w={width} l={length}
+Hout out 0 Vsense 1
+.control
+option sparse
+noise v(out) vgate dec 40 1e3 1e11
+setplot noise1
+wrdata pair_noise.txt inoise_spectrum
+.endc""", [])
+    frequency, power = measure.spectrum(folder / "pair_noise.txt")
+    return math.sqrt(measure.pair_input_variance(frequency, power, integration))
 
 
 def main():
@@ -136,7 +184,7 @@ Xbias iref vbn vcas vdd 0 bias
 Xreplica vcas vrst vdd 0 replica
 Vramp ramp_source 0 {corner_vdd - 0.2}
 Vsense ramp_source vramp 0
-Venable enable 0 {corner_vdd}
+Venable enable 0 dc {corner_vdd} ac 1
 Vreset reset_b 0 {corner_vdd}
 Xramp vramp reset_b enable vbn vdd 0 ramp_gen
 Hout out 0 Vsense 1
@@ -161,7 +209,7 @@ wrdata ramp_noise.txt onoise_spectrum
     lsb = ramp["iramp"] * CYCLE / capacitors["cramp"]
     quantization = baseline_factor * lsb / math.sqrt(12)
 
-    comparator = comparator_noise(run, corner_vdd, sense, kelvin) * baseline_factor / follower["gain"]
+    comparator = comparator_noise(run, text, folder, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]
 
     terms = {"ktc_mv": ktc, "shot_mv": shot, "flicker_mv": flicker, "follower_mv": follower_noise,
              "comparator_mv": comparator, "ramp_mv": ramp_noise, "quantization_mv": quantization}

@@ -19,7 +19,8 @@ Aout [d_cmp_clk d_pre_b d_smp_b d_hrst_b d_rrst_b d_ramp_en d_rst
 + [cmp_clk pre_b smp_b hrst_b rrst_b ramp_en rst code7 code6 code5 code4 code3 code2 code1 code0 valid] from_logic
 .ends column_ctrl
 
-* The models sit outside the subcircuit: inside it, d_cosim lost its ports (input counts 4/0).
+* d_cosim starts Icarus once a session: a deck that ran another analysis before its transient
+* (an AC run, or a reset and a second transient) left it with no ports ("input counts 4/0").
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model rtl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_ctrl.vvp"]
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=50p t_fall=50p)

@@ -18,7 +18,7 @@ Vcal cal 0 0
 .control
 set num_threads=1
 option method=gear
-save i(vdd) v(valid)
+save i(vdd) v(vdd)
 tran 1n 1.625u
 * the conversion runs from t0 = 20 ns for 320 cycles; IREF is drawn from the column's supply
 meas tran supply_current avg i(vdd) from=20n to=1.62u

@@ -55,11 +55,56 @@ Code unknown after reset
     capture latches that held no value yet. The capture latches now reset to
     the value that reads as code 0.
 
+Logic at 54 uW against a 45 uW line
+    Measured at transistor level, the first logic took 53.8 uW, because the
+    phase registers, the comparator clock gate and the synchroniser were
+    clocked every cycle or every 8 cycles whether or not anything changed.
+    The phase registers are now clocked only in the 10 slots where one of
+    them changes, the clock-gate latch is open only near its own changes, and
+    the synchroniser stops once the code is captured. The logic now takes
+    42.2 uW.
+
+Synchroniser stop gate cost what it saved
+    abc built the stop gate as an and2 and nor2b pair with one copy for each
+    flop clock, about 14 fJ a cycle. Keeping the gated clock as a net of its
+    own and merging shared logic after abc leaves one NOR2.
+
+Buffer toggling at 100 MHz
+    A held count bit that reset to 1 was stored inverted by Yosys, and abc
+    added a buffer on count bit 1. The RTL now stores that bit inverted itself
+    and resets it to 0.
+
 Yosys SPICE netlist unusable
     write_spice knew neither the kit's pin order nor its supply pins, and
     wrote no subcircuit line. The cells are read from the Liberty with stub
     modules in the kit's pin order, and a script adds VDD, VSS and the
     subcircuit lines.
+
+NOR latch behind the StrongARM added hysteresis
+    With a NOR latch wired straight to the StrongARM outputs, every 1 mV
+    decision at inputs of 0.05 to 0.3 V came one cycle late at tt and ff. The
+    NOR gates loaded the two outputs differently with the held state, which
+    acted as hysteresis far above 1 mV while the input pair's gain was low.
+    Inverters with state-independent loads now drive a NAND latch.
+
+Comparator too slow at ss with high inputs
+    At ss, 0 C, 1.08 V the PMOS input pair is in weak inversion with
+    V_SG near 0.4 V, and 1 mV decisions at inputs above about 0.55 V do not
+    finish within the 2.5 ns clock-high phase. The column keeps its crossings
+    below that level at ss (VS is one follower V_GS below N1); this is open
+    until an NMOS input pair or a lower follower output is chosen.
+
+Comparator power over its line
+    The comparator with its clock buffer takes 9.2 uW at tt against a line of
+    8 uW (42 fJ a cycle in the comparator, 13 fJ in the buffer). Smaller
+    inverters and no reset switches under the latch came down from 57 fJ;
+    more needs a smaller input pair, at a cost in speed, noise and offset.
+
+Codes near the top of the window
+    With a 261 fF ramp capacitor the whole column read pH 6.75 as code 229 at
+    tt and 237 at ss, 8 codes below the top of the window. A smaller ramp
+    capacitor also narrows the steps, and the smallest step was 18 at ff, so
+    the capacitor went down by only 4.5% (250 fF).
 
 Co-simulated logic lost its ports
     A second analysis in the same ngspice session (an AC run, or a reset and

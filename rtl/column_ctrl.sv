@@ -2,9 +2,10 @@
 
 // Sequencer and single-slope count of one column, one conversion every 320
 // clk cycles. A 9-bit ripple count is both the timebase and the ADC count, and
-// the phase registers are clocked once every 8 cycles from count bit 2. The
-// comparator and its synchroniser run on a latch-gated clk, and the count at
-// the first synchronised crossing is latched and moved to code at cycle 264.
+// the phase registers are clocked from count bit 2, only in the slots where one
+// of them changes. The comparator runs on a latch-gated clk, its synchroniser
+// runs until the first synchronised crossing, and the count at that crossing
+// is latched and moved to code at cycle 264.
 
 // Clock-to-output delay of every storage element, for simulation only.
 `ifdef SYNTHESIS
@@ -62,9 +63,11 @@ module column_ctrl (
   // Clocked when count bit 2 falls (cycles 0, 8, ..., 312). At that edge bits
   // 3 and up still hold the previous slot and ripple only afterwards, so the
   // registers decode the slot that is starting from the one that has ended.
-  logic       slot_clk;
+  // The clock is gated off in the slots where no register changes. The gate
+  // latch is transparent while bit 2 is high, when bits 3 and up are stable.
+  logic       slot_clk, phase_enable, phase_gate, phase_clk;
   logic [5:0] slot, slot_next;
-  logic       clear;
+  logic       clear, gate_window;
   logic       fg_seen;
   logic       blank_first, blank_second;
 
@@ -72,27 +75,44 @@ module column_ctrl (
   assign slot      = count[8:3];
   assign slot_next = (slot == 6'd39) ? 6'd0 : slot + 6'd1;
 
-  always_ff @(posedge slot_clk or negedge rst_n)
+  always_comb
+    case (slot_next)
+      6'd0, 6'd1, 6'd2, 6'd12, 6'd32, 6'd33, 6'd34, 6'd35, 6'd37, 6'd39:
+        phase_enable = 1'b1;
+      default:
+        phase_enable = 1'b0;
+    endcase
+
+  always_latch
+    if (!rst_n)         phase_gate <= `CTRL_DELAY 1'b0;
+    else if (!slot_clk) phase_gate <= `CTRL_DELAY phase_enable;
+
+  assign phase_clk = slot_clk & phase_gate;
+
+  // gate_window opens the comparator clock gate in slots 32 and 37 to 39
+  always_ff @(posedge phase_clk or negedge rst_n)
     if (!rst_n) begin
-      pre_b   <= `CTRL_DELAY 1'b0;
-      hrst_b  <= `CTRL_DELAY 1'b0;
-      rrst_b  <= `CTRL_DELAY 1'b0;
-      smp_b   <= `CTRL_DELAY 1'b0;
-      ramp_en <= `CTRL_DELAY 1'b0;
-      clear   <= `CTRL_DELAY 1'b0;
-      valid   <= `CTRL_DELAY 1'b0;
-      rst     <= `CTRL_DELAY 1'b0;
+      pre_b       <= `CTRL_DELAY 1'b0;
+      hrst_b      <= `CTRL_DELAY 1'b0;
+      rrst_b      <= `CTRL_DELAY 1'b0;
+      smp_b       <= `CTRL_DELAY 1'b0;
+      ramp_en     <= `CTRL_DELAY 1'b0;
+      clear       <= `CTRL_DELAY 1'b0;
+      gate_window <= `CTRL_DELAY 1'b1;
+      valid       <= `CTRL_DELAY 1'b0;
+      rst         <= `CTRL_DELAY 1'b0;
     end else begin
-      pre_b   <= `CTRL_DELAY slot_next != 6'd1;
-      hrst_b  <= `CTRL_DELAY slot_next != 6'd33;
-      rrst_b  <= `CTRL_DELAY !(slot_next >= 6'd33 && slot_next <= 6'd38);
-      smp_b   <= `CTRL_DELAY slot_next < 6'd35;
-      ramp_en <= `CTRL_DELAY slot_next <= 6'd32;
-      clear   <= `CTRL_DELAY slot_next == 6'd39;
-      valid   <= `CTRL_DELAY slot_next == 6'd33
-                             && !(fg_seen || rst || blank_first || blank_second);
+      pre_b       <= `CTRL_DELAY slot_next != 6'd1;
+      hrst_b      <= `CTRL_DELAY slot_next != 6'd33;
+      rrst_b      <= `CTRL_DELAY !(slot_next >= 6'd33 && slot_next <= 6'd38);
+      smp_b       <= `CTRL_DELAY slot_next < 6'd35;
+      ramp_en     <= `CTRL_DELAY slot_next <= 6'd32;
+      clear       <= `CTRL_DELAY slot_next == 6'd39;
+      gate_window <= `CTRL_DELAY slot_next == 6'd32 || slot_next >= 6'd37;
+      valid       <= `CTRL_DELAY slot_next == 6'd33
+                                 && !(fg_seen || rst || blank_first || blank_second);
       if (slot_next == 6'd12 && (rst || fg_seen))
-        rst   <= `CTRL_DELAY !rst;
+        rst       <= `CTRL_DELAY !rst;
     end
 
   // Floating-gate reset request
@@ -122,7 +142,8 @@ module column_ctrl (
   // Comparator clock gate
   // Enabled for edges 0 to 263 and 304. Bit 8 marks the last ramp slot, and
   // bits 8, 5 and 3 pick cycles 303 and 319 out of the last 64. The latch is
-  // transparent while clk is low, so count ripple never reaches cmp_clk.
+  // transparent while clk is low, so count ripple never reaches cmp_clk, and
+  // only in the slots of gate_window, because the enable changes nowhere else.
   logic slot_end, cmp_enable, cmp_gate;
 
   assign slot_end   = &count[2:0];
@@ -130,56 +151,66 @@ module column_ctrl (
                       || (count[8] && count[5] && count[3] && slot_end);
 
   always_latch
-    if (!rst_n)    cmp_gate <= `CTRL_DELAY 1'b0;
-    else if (!clk) cmp_gate <= `CTRL_DELAY cmp_enable;
+    if (!rst_n)                    cmp_gate <= `CTRL_DELAY 1'b0;
+    else if (!clk && gate_window)  cmp_gate <= `CTRL_DELAY cmp_enable;
 
-  assign cmp_clk = clk & cmp_gate;
+  // cmp_clk_n and sync_clk stay nets of their own, so that sync_clk is one
+  // NOR2 on cmp_clk_n and not a second AND gate on cmp_clk.
+  (* keep *) logic cmp_clk_n;
+
+  assign cmp_clk_n = ~(clk & cmp_gate);
+  assign cmp_clk   = ~cmp_clk_n;
 
   // Synchroniser
   // Cleared in slot 39, after the clock of cycle 304 has returned the
   // comparator to "above", so the first two edges of a ramp see a clean 0.
-  logic cmp_meta, cmp_sync, sync_clear_n;
+  // Its clock stops once the count is captured. captured changes only while
+  // cmp_clk is low, so sync_clk needs no gate latch.
+  logic            cmp_meta, cmp_sync, sync_clear_n, captured;
+  (* keep *) logic sync_clk;
 
   assign sync_clear_n = rst_n & ~clear;
+  assign sync_clk     = ~(cmp_clk_n | captured);
 
-  always_ff @(posedge cmp_clk or negedge sync_clear_n)
+  always_ff @(posedge sync_clk or negedge sync_clear_n)
     if (!sync_clear_n) {cmp_sync, cmp_meta} <= `CTRL_DELAY 2'b00;
     else               {cmp_sync, cmp_meta} <= `CTRL_DELAY {cmp_meta, cmp};
 
   // Capture
-  // A synchronised crossing seen at count n gates one pulse in the high phase
-  // of cycle n + 1, and the count latches close on its falling edge, 2.5 ns
-  // after the count last moved. Never close them earlier, because the six
-  // ripple stages and the modulo-5 stage need most of that half period to
-  // settle (127 passes through 126, 124, ... before 128). The latched count
-  // is n + 1, three above the cycle of the comparator flip. Count 257 forces
-  // the capture, so no crossing reads 255.
-  logic       capture_enable, capture_gate, capture_clk, captured;
-  logic [7:0] count_low, held;
+  // cmp_sync rises just after edge n of a synchronised crossing and opens the
+  // count latches until clk falls in the same cycle, 2.5 ns after the edge.
+  // They may open while the count still ripples, which is harmless, but never
+  // close them earlier, because the six ripple stages and the modulo-5 stage
+  // need most of that half period to settle (127 passes through 126, 124, ...
+  // before 128). The latched count is n, two above the cycle of the comparator
+  // flip. Count 257, the first odd count of slot 32, forces the capture, so no
+  // crossing reads 255. At edge 256 bit 0 falls one stage after the edge and
+  // gate_window rises only after the phase clock, so force_capture stays low.
+  // captured is set when the pulse ends and blocks every later pulse.
+  logic       force_capture, capture_clk;
+  logic [7:0] count_low, held_stored, held;
 
-  assign count_low = count[7:0];
+  assign count_low     = count[7:0];
+  assign force_capture = ramp_en & gate_window & count[0];
+  assign capture_clk   = sync_clk & (cmp_sync | force_capture);
 
-  assign capture_enable = !captured && (cmp_sync || count == 9'd257);
-
-  always_latch
-    if (!rst_n)        capture_gate <= `CTRL_DELAY 1'b0;
-    else if (!cmp_clk) capture_gate <= `CTRL_DELAY capture_enable;
-
-  assign capture_clk = cmp_clk & capture_gate;
-
-  always_ff @(posedge capture_clk or negedge sync_clear_n)
+  always_ff @(negedge capture_clk or negedge sync_clear_n)
     if (!sync_clear_n) captured <= `CTRL_DELAY 1'b0;
     else               captured <= `CTRL_DELAY 1'b1;
 
-  // Reset to 3, which reads as code 0, because hrst_b is low from reset until
-  // cycle 0 and so the code latches are open then.
+  // Reset to 2, which reads as code 0, because hrst_b is low from reset until
+  // cycle 0 and so the code latches are open then. Bit 1 is stored inverted,
+  // so that every latch has a plain reset to 0 and takes its bit straight
+  // from the ripple stage, without a buffer toggling at 100 MHz.
   always_latch
-    if (!rst_n)           held <= `CTRL_DELAY 8'd3;
-    else if (capture_clk) held <= `CTRL_DELAY count_low;
+    if (!rst_n)           held_stored <= `CTRL_DELAY 8'd0;
+    else if (capture_clk) held_stored <= `CTRL_DELAY count_low ^ 8'd2;
+
+  assign held = held_stored ^ 8'd2;
 
   // Code output, open in slot 33 while hrst_b is low
   always_latch
     if (!rst_n)       code <= `CTRL_DELAY 8'd0;
-    else if (!hrst_b) code <= `CTRL_DELAY held - 8'd3;
+    else if (!hrst_b) code <= `CTRL_DELAY held - 8'd2;
 
 endmodule

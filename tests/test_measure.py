@@ -89,3 +89,12 @@ def test_garbled_spectrum_fails(tmp_path, text):
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(OSError):
         measure.spectrum(tmp_path / "absent.txt")
+
+
+def test_pair_noise_over_integration_time():
+    frequency, power = white(1e-16, 1e3, 1e12, 400)
+    assert math.sqrt(measure.pair_input_variance(frequency, power, 0.1e-9)) == pytest.approx(1e-3, rel=0.02)
+    shorter = measure.pair_input_variance(frequency, power, 0.05e-9)
+    assert shorter / measure.pair_input_variance(frequency, power, 0.1e-9) == pytest.approx(2.0, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_input_variance(frequency, power, 0.0)

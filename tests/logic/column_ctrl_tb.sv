@@ -151,6 +151,58 @@ module column_ctrl_tb;
     end
   end
 
+  // Clock activity per conversion
+  // cmp_clk keeps its 265 edges after the capture. Inside, the synchroniser
+  // clock stops after the capture cycle (crossing + 2, or 257 without one),
+  // the capture pulses once, and the phase registers are clocked in 10 slots.
+  // Each edge is counted in the conversion of the nearest clk edge.
+  int cmp_clk_count[0:511], sync_clk_count[0:511], capture_count[0:511], phase_clk_count[0:511];
+
+  function automatic int capture_cycle(int conversion);
+    int flip;
+    flip = crossing(conversion);
+    return (flip < 0 || flip > 255) ? 257 : flip + 2;
+  endfunction
+
+  function automatic int conversion_at(real t);
+    int cycle;
+    cycle = cycle_at(t);
+    return (cycle < 0) ? 511 : cycle / CYCLES;
+  endfunction
+
+  task automatic clear_clock_counts();
+    foreach (cmp_clk_count[i]) begin
+      cmp_clk_count[i]   = 0;
+      sync_clk_count[i]  = 0;
+      capture_count[i]   = 0;
+      phase_clk_count[i] = 0;
+    end
+  endtask
+
+  always @(posedge cmp_clk)         cmp_clk_count[conversion_at($realtime)]++;
+  always @(posedge dut.sync_clk)    sync_clk_count[conversion_at($realtime)]++;
+  always @(posedge dut.capture_clk) capture_count[conversion_at($realtime)]++;
+  always @(posedge dut.phase_clk)   phase_clk_count[conversion_at($realtime)]++;
+
+  int counted;
+  initial clear_clock_counts();
+
+  always @(posedge clk) begin
+    n = cycle_at($realtime);
+    if (rst_n === 1'b1 && n >= CYCLES && ((n % CYCLES) + CYCLES) % CYCLES == 1) begin
+      counted = n / CYCLES - 1;
+      check(cmp_clk_count[counted] == 265,
+            $sformatf("%0d cmp_clk edges in conversion %0d", cmp_clk_count[counted], counted));
+      check(sync_clk_count[counted] == capture_cycle(counted) + 1,
+            $sformatf("%0d sync_clk edges in conversion %0d, crossing %0d",
+                      sync_clk_count[counted], counted, crossing(counted)));
+      check(capture_count[counted] == 1,
+            $sformatf("%0d capture pulses in conversion %0d", capture_count[counted], counted));
+      check(phase_clk_count[counted] == 10,
+            $sformatf("%0d phase clock edges in conversion %0d", phase_clk_count[counted], counted));
+    end
+  end
+
   // Phase outputs change exactly twice a conversion
   int toggles[5];
   always @(pre_b)   toggles[0]++;
@@ -191,6 +243,7 @@ module column_ctrl_tb;
     #3.5;
     t_zero = $realtime + 1.5;
     rst_n = 1'b1;
+    clear_clock_counts();
     req_seen.delete();
     req_rise.delete();
   endtask
