@@ -30,8 +30,9 @@ Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
 set num_threads=1
 set wr_singlescale
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubled the run time here;
-* 7 is its usual value for the analog part.
-option method=gear xtrtol=7
+* 7 is its usual value for the analog part. One ss run stopped with "timestep too small" near
+* cycle 255 of a conversion; with reltol=1e-4 the same run went through.
+option method=gear xtrtol=7 reltol=1e-4
 
 tran 1n 11.0u
 * t_trap is 1.1 us
