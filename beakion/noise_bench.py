@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 from beakion import measure
 
 CYCLE = 5e-9
@@ -35,6 +37,28 @@ class Run:
         if done.returncode != 0 or re.search(r"(?im)^\s*error|failed!|singular matrix|timestep too small", done.stdout + done.stderr):
             raise measure.MeasureError(f"ngspice failed in {name}; see {log}")
         return measure.read_figures(done.stdout, names)
+
+
+BIAS = """Vdd vdd 0 {vdd}
+Iref vdd iref 1u
+Xbias iref vbn vcas vdd 0 bias
+Xreplica vcas vrst vdd 0 replica"""
+
+
+def current_noise(run, folder, name, circuit, source):
+    """Operating current through Vsense and the spectrum of its noise, with source as the .noise input."""
+    current = run(name, f"""{circuit}
+Hout out 0 Vsense 1
+.control
+option sparse
+op
+let current = abs(i(vsense))
+echo "current = $&current"
+noise v(out) {source} dec 40 10 1e9
+setplot noise1
+wrdata {name}_noise.txt onoise_spectrum
+.endc""", ["current"])["current"]
+    return (current, *measure.spectrum(folder / f"{name}_noise.txt"))
 
 
 def deck_body(path):
@@ -66,10 +90,7 @@ def comparator_noise(run, netlist_text, folder, vdd, level):
     of the comparator measures with both inputs at the crossing level."""
     width, length = subcircuit_device(netlist_text, "comparator", "XM1", "sg13_lv_pmos")
     delay = run("comparator_delay", f"""
-Vdd vdd 0 {vdd}
-Iref vdd iref 1u
-Xbias iref vbn vcas vdd 0 bias
-Xreplica vcas vrst vdd 0 replica
+{BIAS.format(vdd=vdd)}
 Vin n1 0 {level}
 Xsignal n1 vs vbn vdd 0 follower
 Xramp_side n1 vr vbn vdd 0 follower
@@ -128,36 +149,22 @@ def main():
     c_integration = capacitors["c0"] + capacitors["chold"]
 
     # pixel current noise at its operating point after reset
-    run("pixel", f"""
+    _, frequency, power = current_noise(run, folder, "pixel", f"""
 Vfg fg 0 dc {sense['fg_released']} ac 1
 Vcol col_source 0 {sense['col_700']}
 Vsense col_source col 0
 Vrst_level vrst 0 {sense['vrst_700']}
 Vsel sel 0 {corner_vdd}
-Xpixel col fg vrst sel 0 0 pixel
-Hout out 0 Vsense 1
-.control
-option sparse
-op
-let ipix = abs(i(vsense))
-echo "ipix = $&ipix"
-noise v(out) vfg dec 40 10 1e9
-setplot noise1
-wrdata pixel_noise.txt onoise_spectrum
-.endc""", ["ipix"])
-    frequency, power = measure.spectrum(folder / "pixel_noise.txt")
+Xpixel col fg vrst sel 0 0 pixel""", "vfg")
     pixel_total = measure.integrated_variance(frequency, power, WINDOW, FRAME, BASELINE)
     white = float(power[(frequency >= 1e5) & (frequency <= 1e6)].mean())
-    pixel_white = measure.integrated_variance(frequency, power * 0 + white, WINDOW, FRAME, BASELINE)
+    pixel_white = measure.integrated_variance(frequency, numpy.full_like(power, white), WINDOW, FRAME, BASELINE)
     shot = math.sqrt(pixel_white) / c_integration
     flicker = math.sqrt(max(pixel_total - pixel_white, 0)) / c_integration
 
     # follower output noise, loaded by a comparator input
     follower = run("follower", f"""
-Vdd vdd 0 {corner_vdd}
-Iref vdd iref 1u
-Xbias iref vbn vcas vdd 0 bias
-Xreplica vcas vrst vdd 0 replica
+{BIAS.format(vdd=corner_vdd)}
 Vin n1 0 dc {sense['n1_700']} ac 1
 Xfollower n1 vs vbn vdd 0 follower
 Vother vr 0 dc {sense['n1_700'] - 0.4}
@@ -177,27 +184,13 @@ wrdata follower_noise.txt onoise_spectrum
     follower_noise = math.sqrt(2 * sampled) / follower["gain"]
 
     # ramp sink current over the ramp, and the reset's kT/C
-    ramp = run("ramp", f"""
-Vdd vdd 0 {corner_vdd}
-Iref vdd iref 1u
-Xbias iref vbn vcas vdd 0 bias
-Xreplica vcas vrst vdd 0 replica
+    ramp_sink, frequency, power = current_noise(run, folder, "ramp", f"""
+{BIAS.format(vdd=corner_vdd)}
 Vramp ramp_source 0 {corner_vdd - 0.2}
 Vsense ramp_source vramp 0
 Venable enable 0 dc {corner_vdd} ac 1
 Vreset reset_b 0 {corner_vdd}
-Xramp vramp reset_b enable vbn vdd 0 ramp_gen
-Hout out 0 Vsense 1
-.control
-option sparse
-op
-let iramp = abs(i(vsense))
-echo "iramp = $&iramp"
-noise v(out) venable dec 40 10 1e9
-setplot noise1
-wrdata ramp_noise.txt onoise_spectrum
-.endc""", ["iramp"])
-    frequency, power = measure.spectrum(folder / "ramp_noise.txt")
+Xramp vramp reset_b enable vbn vdd 0 ramp_gen""", "venable")
     ramp_current = measure.integrated_variance(frequency, power, CROSSING_CYCLES * CYCLE, FRAME, BASELINE)
     baseline_factor = math.sqrt(1 + 1 / BASELINE)
     ramp_noise = math.hypot(math.sqrt(ramp_current) / capacitors["cramp"],
@@ -206,7 +199,7 @@ wrdata ramp_noise.txt onoise_spectrum
     # sampled kT/C of precharge, hold reset and the sample switch opening
     ktc = baseline_factor * math.hypot(measure.kt_over_c(c_integration, kelvin), measure.kt_over_c(capacitors["chold"], kelvin))
 
-    lsb = ramp["iramp"] * CYCLE / capacitors["cramp"]
+    lsb = ramp_sink * CYCLE / capacitors["cramp"]
     quantization = baseline_factor * lsb / math.sqrt(12)
 
     comparator = comparator_noise(run, text, folder, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]

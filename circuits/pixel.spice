@@ -6,7 +6,7 @@
 * keeps gate tunnelling near 0.25 pA while the drain keeps 3 U_T
 XMN0 COL PLATE src VSS sg13_lv_nmos w=1u l=4u as=0.2p ad=0.34p ps=1.4u pd=2.68u
 
-* row select, a 1 mV drop at 30 nA
+* row select, well under 1 mV at 30 nA
 XMN1 src SEL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
 
 * floating-gate reset
@@ -19,5 +19,6 @@ XMN2 PLATE RST VRST VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 * which set the droop at ff, 70 C. The passivation is set against the sum.
 XCFG PLATE VSS cap_cmim w=5.2u l=5.2u
 
+* wire load estimate
 Cwire_col COL VSS 2f
 .ends pixel

@@ -8,9 +8,10 @@ XMCR VCAS VCAS VRST VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMN0R VRST VRST src VSS sg13_lv_nmos w=1u l=4u as=0.2p ad=0.34p ps=1.4u pd=2.68u
 
 * row-select copy, always on
-* its gate must see VDD like the pixel's select: from VCAS it dropped 10 mV at ff, 70 C,
-* and the pixel then ran 33% above I_REP
+* Its gate must see VDD like the pixel's select. With its gate on VCAS it dropped enough at
+* ff, 70 C that the pixel ran 33% above I_REP.
 XMN1R src VDD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.2p ps=2.68u pd=1.4u
 
+* wire load estimate
 Cwire_vrst VRST VSS 5f
 .ends replica

@@ -5,9 +5,9 @@ Each entry is a failure met while designing the column, what caused it, and
 the fix. Figures are from the schematic unless an entry says otherwise.
 
 Pixel current 33% above I_REP at ff, 70 C
-    The replica's row-select copy had its gate on VCAS, about 0.25 V at ff,
-    so it dropped 10 mV in weak inversion and the replica ISFET needed that
-    much more gate voltage than the pixel. Its gate now goes to VDD like the
+    The replica's row-select copy had its gate on VCAS, only a few hundred
+    mV at ff, so it dropped part of the ISFET's gate drive and the replica
+    ISFET needed more gate voltage than the pixel for the same current. Its gate now goes to VDD like the
     pixel's select, and the replica has a VDD port for it.
 
 FG reset injection of 8 mV

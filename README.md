@@ -25,6 +25,34 @@ Every figure below is from the schematic (no block is drawn yet), made by the `s
 
 RESULTS_TABLE
 
+## Design
+
+The pixel ISFET (1u/4u, 40 fF of MIM on its floating gate) runs near 28 nA in weak inversion. Its drain
+is held one V_GS below VCAS by the cascode MC, so the floating gate sees no drain swing. The replica
+is a diode-connected copy of the ISFET and MC, fed with I_REP = 30 nA from the bias mirror, and
+gives the reset level VRST. C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
+so N1 falls about 0.37 V at pH 7.0 and typical, and pH moves it by about 150 mV/pH.
+
+The ramp is a 100 nA sink into 250 fF, started from VDD, so the code is ratiometric in the two
+currents, which both come from IREF. Signal and ramp pass through identical NMOS followers into a
+PMOS-input StrongARM comparator. column_ctrl counts 320 cycles a conversion with a ripple counter,
+sets the phases, synchronises the comparator and latches the code, which it flags with VALID.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in | 200 MHz column clock |
+| RST_N | in | logic reset, released while CLK is low |
+| IREF | in | 1 uA reference current into the column |
+| SEL | in | row select |
+| FGRST | in | floating-gate reset request; RST is raised at cycle 96 for exactly 320 cycles |
+| PLATE | inout | floating gate, the ISFET's sensing node |
+| CODE[7:0], VALID | out | code of the last conversion, valid from cycle 264 for 8 cycles |
+
+The replica has a VDD port beyond the plan, because its row-select copy needs VDD on its gate to match
+the pixel's. The logic clocks its phase registers only in the 10 slots where a phase changes, and stops
+its synchroniser once the code is captured.
+
 ## Commands
 
 The whole column at typical, printing the three codes (pH 6.75, 7.0, 7.25) and then the sensitivity
