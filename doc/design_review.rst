@@ -56,7 +56,8 @@ First review of the plan
        start of every conversion.
      - high
      - Inverters ahead of the NAND latch, or a NOR latch.
-     - comparator deck (OUT holds through reset); column rows
+     - comparator deck (OUT holds through reset, hold_ok = 1 at all three
+       corners with signoff sim; no row, so CI does not run it); column rows
      - yes
    * - DR6
      - A stale "below" decision in the comparator and synchroniser froze the
@@ -145,8 +146,9 @@ Second review of the plan
      - A 16-conversion baseline outlasts the 20 us droop window, and droop was
        missing from the error budget.
      - medium
-     - The droop bench measured 0.05 mV in 20.8 us at ff, 70 C, which is
-       0.002 pH over a 16-conversion baseline. Droop goes into the error
-       budget with the valid reading time after reset.
+     - The droop bench measured 0.017 mV in 20.8 us at ff, 70 C (signoff
+       run, schematic), under 0.001 pH over a 16-conversion baseline, so the
+       16-conversion baseline stays. Droop goes into the error budget with
+       the valid reading time after reset.
      - droop bench; error budget (not built yet, listed)
      - partly

@@ -19,7 +19,8 @@ FG reset injection of 8 mV
 FG droop of 0.25 mV in 20.8 us at ff, 70 C
     The injection left FG a few mV below VRST, and MN2's off-state channel
     pulled it back toward VRST. The same 40 fF capacitor cut both the offset
-    and the rate, and the droop fell to 0.05 mV.
+    and the rate. The droop fell to 0.05 mV with a stand-in bias, and the
+    signoff run with the real bias gave 0.017 mV.
 
 Sample switch put 50 to 70 mV on N1
     S0 was 0.3u/2u for low leakage, and its channel charge went onto the hold
