@@ -92,6 +92,6 @@ sets the phases, synchronises the comparator and latches the code, which it flag
 | PLATE | inout | floating gate, the ISFET's sensing node |
 | CODE[7:0], VALID | out | code of the last conversion, valid from cycle 264 for 8 cycles |
 
-The replica has a VDD port beyond the plan, because its row-select copy needs VDD on its gate to match
-the pixel's. The logic clocks its phase registers only in the 10 slots where a phase changes, and stops
-its synchroniser once the code is captured.
+The replica has a VDD port that the column architecture (Blocks) does not list, because its
+row-select copy needs VDD on its gate to match the pixel's. The logic clocks its phase registers only
+in the 10 slots where a phase changes, and stops its synchroniser once the code is captured.
