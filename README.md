@@ -64,7 +64,7 @@ help`). It simulates the benches at the corners of the specification and holds e
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-One run of .ci/run in a clean clone took 37 minutes on 8 cores (131 core-minutes), against an aim
+Two runs of .ci/run in a clean clone took 37 and 34 minutes on 8 cores (131 and 118 core-minutes), against an aim
 of 30 minutes. The power bench, with the 1,666 transistors of the synthesised logic, runs for about
 35 minutes on one core, and the column bench about 30 minutes a corner; both start together.
 
