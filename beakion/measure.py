@@ -5,7 +5,6 @@ import re
 import numpy
 
 BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -77,15 +76,18 @@ def window_gain(frequency, window, period=None, baseline=0):
     return gain
 
 
+def density_on(grid, frequency, power):
+    """A power density interpolated in log-log onto grid."""
+    return numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-300))))
+
+
 def integrated_variance(frequency, power, window, period=None, baseline=0, points=400000):
     """Variance of the integral of a noise current over window seconds (A^2 s^2), read against a baseline.
 
     The spectrum is interpolated in log-log on a dense grid, because the window's response
     oscillates once every 1/window hertz."""
     grid = numpy.geomspace(frequency[0], frequency[-1], points)
-    density = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-300))))
-    gain = window_gain(grid, window, period, baseline)
-    return float(numpy.trapezoid(density * gain, grid))
+    return float(numpy.trapezoid(density_on(grid, frequency, power) * window_gain(grid, window, period, baseline), grid))
 
 
 def pair_input_variance(frequency, power, integration):
@@ -108,8 +110,7 @@ def rms_over_band(frequency, power, low, high, points=20000):
     if not frequency[0] <= low < high <= frequency[-1]:
         raise MeasureError(f"band {low} to {high} Hz lies outside the spectrum")
     grid = numpy.geomspace(low, high, points)
-    density = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-300))))
-    return math.sqrt(float(numpy.trapezoid(density, grid)))
+    return math.sqrt(float(numpy.trapezoid(density_on(grid, frequency, power), grid)))
 
 
 def quadrature(terms):

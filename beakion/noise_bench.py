@@ -45,7 +45,7 @@ Xbias iref vbn vcas vdd 0 bias
 Xreplica vcas vrst vdd 0 replica"""
 
 
-def current_noise(run, folder, name, circuit, source):
+def current_noise(run, name, circuit, source):
     """Operating current through Vsense and the spectrum of its noise, with source as the .noise input."""
     current = run(name, f"""{circuit}
 Hout out 0 Vsense 1
@@ -58,7 +58,7 @@ noise v(out) {source} dec 40 10 1e9
 setplot noise1
 wrdata {name}_noise.txt onoise_spectrum
 .endc""", ["current"])["current"]
-    return (current, *measure.spectrum(folder / f"{name}_noise.txt"))
+    return (current, *measure.spectrum(run.folder / f"{name}_noise.txt"))
 
 
 def deck_body(path):
@@ -81,7 +81,7 @@ def subcircuit_device(netlist_text, cell, device, model="cap_cmim"):
     return float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
 
 
-def comparator_noise(run, netlist_text, folder, vdd, level):
+def comparator_noise(run, netlist_text, vdd, level):
     """Input-referred noise of the StrongARM, from its input pair integrating for the regeneration delay.
 
     The pair's input noise density comes from .noise of one input device at the evaluation bias
@@ -122,7 +122,7 @@ noise v(out) vgate dec 40 1e3 1e11
 setplot noise1
 wrdata pair_noise.txt inoise_spectrum
 .endc""", [])
-    frequency, power = measure.spectrum(folder / "pair_noise.txt")
+    frequency, power = measure.spectrum(run.folder / "pair_noise.txt")
     return math.sqrt(measure.pair_input_variance(frequency, power, integration))
 
 
@@ -149,7 +149,7 @@ def main():
     c_integration = capacitors["c0"] + capacitors["chold"]
 
     # pixel current noise at its operating point after reset
-    _, frequency, power = current_noise(run, folder, "pixel", f"""
+    _, frequency, power = current_noise(run, "pixel", f"""
 Vfg fg 0 dc {sense['fg_released']} ac 1
 Vcol col_source 0 {sense['col_700']}
 Vsense col_source col 0
@@ -184,7 +184,7 @@ wrdata follower_noise.txt onoise_spectrum
     follower_noise = math.sqrt(2 * sampled) / follower["gain"]
 
     # ramp sink current over the ramp, and the reset's kT/C
-    ramp_sink, frequency, power = current_noise(run, folder, "ramp", f"""
+    ramp_sink, frequency, power = current_noise(run, "ramp", f"""
 {BIAS.format(vdd=corner_vdd)}
 Vramp ramp_source 0 {corner_vdd - 0.2}
 Vsense ramp_source vramp 0
@@ -202,7 +202,7 @@ Xramp vramp reset_b enable vbn vdd 0 ramp_gen""", "venable")
     lsb = ramp_sink * CYCLE / capacitors["cramp"]
     quantization = baseline_factor * lsb / math.sqrt(12)
 
-    comparator = comparator_noise(run, text, folder, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]
+    comparator = comparator_noise(run, text, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]
 
     terms = {"ktc_mv": ktc, "shot_mv": shot, "flicker_mv": flicker, "follower_mv": follower_noise,
              "comparator_mv": comparator, "ramp_mv": ramp_noise, "quantization_mv": quantization}

@@ -14,8 +14,9 @@ Beakion whole column: trapped charge, FG reset request, then conversions at pH 6
 
 * The co-simulated logic can run only one analysis, so the passivation cannot be measured first
 * as in the sense bench. It is built as 0.445 of the FG capacitance instead: a MIM share that
-* follows the MIM corner of the pixel's 40 fF, and 5.83 fF for the ISFET gate, which the sense
-* bench measured at 13.1 +- 0.6 fF over the corners. The coupling is measured at the end.
+* follows the MIM corner of the pixel's 40 fF, and 5.83 fF for the ISFET gate, which is
+* 13.1 +- 0.6 fF over the corners once the MIM's share is taken from the C_FG that the sense
+* bench measured. The coupling is measured at the end.
 .param cpass=5.83f mim_side=3.47u qtrap={0.2 * 77.6f}
 
 Vdd vdd 0 {vdd}
