@@ -10,9 +10,14 @@ LOGIC    = build/logic
 SYNTH    = build/synth
 
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS     = $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 TYPICAL  = tt_1p20V_27C
 
-.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke clean-logic
+DRAWN    = pixel_replica integrator follower comparator
+GDS      = $(DRAWN:%=build/gds/%.gds)
+KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+
+.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke layout clean-logic
 
 # The test command: Python tests, the logic test, then every configuration in signoff/.
 # Only SIGNOFF PASS on the last line is signed off; SIGNOFF OPEN lists what is still pending.
@@ -21,10 +26,15 @@ test: test-python test-logic signoff
 test-python:
 	python3 -m pytest -q tests
 
-signoff: cosim synth
+# Every configuration starts at once, so that the short ones fill the cores that the long column
+# and power benches leave idle. Each run's report is printed whole when it ends.
+signoff: cosim synth layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUNS)) $(RUNS)
+
+run-%:
+	signoff run signoff/$*.toml
 
 # The whole column at typical: the three codes, then the sensitivity at N1
 typical: cosim
@@ -44,6 +54,34 @@ $(SYNTH)/column_ctrl.spice: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(S
 	TMPDIR=/tmp yosys -q -l $(SYNTH)/yosys.log -s scripts/synth.ys
 	python3 scripts/spice_cells.py power $(SYNTH)/column_ctrl.v $(SYNTH)/column_ctrl.raw.spice $@ \
 	  | tee $(SYNTH)/counts.txt
+
+# drawn cells, from the one layout script
+layout: $(GDS)
+
+build/gds/%.gds: layout/draw.py layout/%.py
+	$(KLAYOUT) -r layout/draw.py -rd cells=$*
+
+# Each block's shortest bench at the crossings of the specification's ranges, and the whole
+# column once at ff, 1.08 V, 70 C; outside CI, results in doc/crossings.rst
+CROSS_CORNERS = ss_1p08V_0C ss_1p32V_0C ff_1p08V_70C ss_bcs_1p08V_0C ss_bcs_1p32V_0C ff_wcs_1p08V_70C ff_wcs_1p32V_70C
+CROSS_BENCHES = bias sense integrator follower ramp comparator
+CROSS_RUNS    = $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),cross-$(bench)@$(corner))) \
+                cross-column@ff_1p08V_70C
+
+.PHONY: crossings window-yield
+crossings: cosim layout
+	mkdir -p build/crossings
+	$(MAKE) --no-print-directory -k -j 4 $(CROSS_RUNS)
+
+cross-%:
+	signoff sim crossings/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; tail -2 build/crossings/$*.log; exit $$status
+
+# The code window's yield over 300 mismatch samples of the sense bench at typical; outside CI,
+# results in doc/code_window.rst
+window-yield: layout
+	signoff sim signoff/beakion.toml sense --corner $(TYPICAL) --samples 300 --out build/window_yield \
+	  | tee build/window_yield.log
 
 # d_cosim loads the compiled design through the ivlng shim
 cosim: $(LOGIC)/column_ctrl.vvp

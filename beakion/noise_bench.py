@@ -39,10 +39,13 @@ class Run:
         return measure.read_figures(done.stdout, names)
 
 
+# The pixel half of pixel_replica is deselected here, with its column line on VDD.
 BIAS = """Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias iref vbn vcas vdd 0 bias
-Xreplica vcas vrst vdd 0 replica"""
+Xfront vdd vrst 0 0 vcas vrst vdd 0 pixel_replica"""
+
+SCHEMATICS = Path(__file__).resolve().parent.parent / "circuits"
 
 
 def current_noise(run, name, circuit, source):
@@ -81,14 +84,18 @@ def subcircuit_device(netlist_text, cell, device, model="cap_cmim"):
     return float(size["w"]) * 1e-6, float(size["l"]) * 1e-6
 
 
-def comparator_noise(run, netlist_text, vdd, level):
-    """Input-referred noise of the StrongARM, from its input pair integrating for the regeneration delay.
+def comparator_noise(run, vdd, level):
+    """Input-referred noise of the StrongARM, from its input pairs integrating for the regeneration delay.
 
-    The pair's input noise density comes from .noise of one input device at the evaluation bias
-    (gate at the crossing level, source at VDD, drain low), counted twice for the pair. It is
-    integrated over the time from the clock edge until the outputs reach 0.4 V, which a transient
-    of the comparator measures with both inputs at the crossing level."""
-    width, length = subcircuit_device(netlist_text, "comparator", "XM1", "sg13_lv_pmos")
+    Each side has a PMOS input device feeding its p node and an NMOS input device draining it, so
+    their signal currents add. The input noise density of one side comes from .noise of the two
+    devices at the evaluation bias (gates at the crossing level, p node near mid-rail), counted twice
+    for the pair. It is integrated over the time from the clock edge until the outputs reach 0.4 V,
+    which a transient of the comparator measures with both inputs at the crossing level. Sizes come
+    from the schematic, because the extracted netlist renames its devices."""
+    text = (SCHEMATICS / "comparator.spice").read_text()
+    p_width, p_length = subcircuit_device(text, "comparator", "XM1", "sg13_lv_pmos")
+    n_width, n_length = subcircuit_device(text, "comparator", "XMN1", "sg13_lv_nmos")
     delay = run("comparator_delay", f"""
 {BIAS.format(vdd=vdd)}
 Vin n1 0 {level}
@@ -112,9 +119,11 @@ echo "level_vs = $&level_vs"
     run("comparator_pair", f"""
 Vdd vdd 0 {vdd}
 Vgate gate 0 dc {delay['level_vs']} ac 1
-Vdrain drain_source 0 0.2
-Vsense drain drain_source 0
-Xinput drain gate vdd vdd sg13_lv_pmos w={width} l={length}
+Vnode node_source 0 {vdd / 2}
+Vsense node node_source 0
+Vtail tail 0 0.05
+Xinput_p node gate vdd vdd sg13_lv_pmos w={p_width} l={p_length}
+Xinput_n node gate tail 0 sg13_lv_nmos w={n_width} l={n_length}
 Hout out 0 Vsense 1
 .control
 option sparse
@@ -124,6 +133,17 @@ wrdata pair_noise.txt inoise_spectrum
 .endc""", [])
     frequency, power = measure.spectrum(run.folder / "pair_noise.txt")
     return math.sqrt(measure.pair_input_variance(frequency, power, integration))
+
+
+def capacitance(run, name, body, probe, vdd):
+    """Small-signal capacitance from node probe to ground, from an AC run at 1 MHz."""
+    return run(name, f"""{BIAS.format(vdd=vdd)}
+{body}
+.control
+ac lin 1 1e6 1e6
+let capacitance = abs(imag(i({probe}))) / (2 * pi * 1e6)
+echo "capacitance = $&capacitance"
+.endc""", ["capacitance"])["capacitance"]
 
 
 def main():
@@ -139,14 +159,20 @@ def main():
                 ["sens_mv_per_ph", "fg_released", "col_700", "vrst_700", "n1_700"])
     sensitivity = sense["sens_mv_per_ph"]
 
-    # integration and ramp capacitors at this corner
-    text = netlist.read_text()
-    sizes = {"c0": subcircuit_device(text, "integrator", "XC0"), "chold": subcircuit_device(text, "integrator", "XCH"),
-             "cramp": subcircuit_device(text, "ramp_gen", "XCR")}
-    lines = [f"X{name} {name} 0 cap_cmim w={w} l={l}\nV{name} {name} 0 dc 0 ac 1" for name, (w, l) in sizes.items()]
-    probes = "\n".join(f"let {name} = abs(imag(i(v{name}))) / (2 * pi * 1e6)\necho \"{name} = $&{name}\"" for name in sizes)
-    capacitors = run("capacitors", "\n".join(lines) + f"\n.control\nac lin 1 1e6 1e6\n{probes}\n.endc", list(sizes))
-    c_integration = capacitors["c0"] + capacitors["chold"]
+    # integration, hold and ramp capacitances at this corner, with the follower inputs on them
+    integration_node = f"""Vcol col 0 {sense['col_700']}
+Vprecharge pre_b 0 {corner_vdd}
+Vreset hrst_b 0 {corner_vdd}
+Vn1 n1 0 dc {sense['n1_700']} ac 1
+Xintegrator col n1 vcas pre_b smp_b hrst_b vdd 0 integrator
+Xsignal n1 vs vbn vdd 0 follower"""
+    c_integration = capacitance(run, "c_integration", integration_node + "\nVsample smp_b 0 0", "vn1", corner_vdd)
+    c_hold = capacitance(run, "c_hold", integration_node + f"\nVsample smp_b 0 {corner_vdd}", "vn1", corner_vdd)
+    c_ramp = capacitance(run, "c_ramp", f"""Vramp vramp 0 dc {corner_vdd - 0.2} ac 1
+Vreset rrst_b 0 {corner_vdd}
+Venable ramp_en 0 {corner_vdd}
+Xramp vramp rrst_b ramp_en vbn vdd 0 ramp_gen
+Xramp_follower vramp vr vbn vdd 0 follower""", "vramp", corner_vdd)
 
     # pixel current noise at its operating point after reset
     _, frequency, power = current_noise(run, "pixel", f"""
@@ -155,7 +181,10 @@ Vcol col_source 0 {sense['col_700']}
 Vsense col_source col 0
 Vrst_level vrst 0 {sense['vrst_700']}
 Vsel sel 0 {corner_vdd}
-Xpixel col fg vrst sel 0 0 pixel""", "vfg")
+Vdd vdd 0 {corner_vdd}
+Iref vdd iref 1u
+Xbias iref vbn vcas vdd 0 bias
+Xpixel col fg sel 0 vcas vrst vdd 0 pixel_replica""", "vfg")
     pixel_total = measure.integrated_variance(frequency, power, WINDOW, FRAME, BASELINE)
     white = float(power[(frequency >= 1e5) & (frequency <= 1e6)].mean())
     pixel_white = measure.integrated_variance(frequency, numpy.full_like(power, white), WINDOW, FRAME, BASELINE)
@@ -193,16 +222,16 @@ Vreset reset_b 0 {corner_vdd}
 Xramp vramp reset_b enable vbn vdd 0 ramp_gen""", "venable")
     ramp_current = measure.integrated_variance(frequency, power, CROSSING_CYCLES * CYCLE, FRAME, BASELINE)
     baseline_factor = math.sqrt(1 + 1 / BASELINE)
-    ramp_noise = math.hypot(math.sqrt(ramp_current) / capacitors["cramp"],
-                            measure.kt_over_c(capacitors["cramp"], kelvin) * baseline_factor)
+    ramp_noise = math.hypot(math.sqrt(ramp_current) / c_ramp,
+                            measure.kt_over_c(c_ramp, kelvin) * baseline_factor)
 
     # sampled kT/C of precharge, hold reset and the sample switch opening
-    ktc = baseline_factor * math.hypot(measure.kt_over_c(c_integration, kelvin), measure.kt_over_c(capacitors["chold"], kelvin))
+    ktc = baseline_factor * math.hypot(measure.kt_over_c(c_integration, kelvin), measure.kt_over_c(c_hold, kelvin))
 
-    lsb = ramp_sink * CYCLE / capacitors["cramp"]
+    lsb = ramp_sink * CYCLE / c_ramp
     quantization = baseline_factor * lsb / math.sqrt(12)
 
-    comparator = comparator_noise(run, text, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]
+    comparator = comparator_noise(run, corner_vdd, sense["n1_700"]) * baseline_factor / follower["gain"]
 
     terms = {"ktc_mv": ktc, "shot_mv": shot, "flicker_mv": flicker, "follower_mv": follower_noise,
              "comparator_mv": comparator, "ramp_mv": ramp_noise, "quantization_mv": quantization}
@@ -210,6 +239,9 @@ Xramp vramp reset_b enable vbn vdd 0 ramp_gen""", "venable")
     for name, value in terms.items():
         print(f"{name} = {value * 1e3:.4g}")
     print(f"lsb_mv = {lsb * 1e3:.4g}")
+    print(f"c_integration_ff = {c_integration * 1e15:.4g}")
+    print(f"c_hold_ff = {c_hold * 1e15:.4g}")
+    print(f"c_ramp_ff = {c_ramp * 1e15:.4g}")
     print(f"reading_mv = {reading * 1e3:.4g}")
     print(f"sens_mv_per_ph = {sensitivity:.4g}")
     print(f"noise_ph_rms = {reading * 1e3 / sensitivity:.4g}")

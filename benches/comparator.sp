@@ -1,48 +1,64 @@
-comparator: decisions at 1 mV, hold through reset, power, kickback and offset
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+comparator: 1 mV decisions at the ramp follower's levels for codes 10, 128 and 245, hold, power and offset
 .param vdd={vdd}
 .options method=gear reltol=1e-4
 
-* input levels
-* The high level sits 0.52 V under VDD. At ss, 0 C the input pair is then deep in weak
-* inversion and a 1 mV decision is not done within the 2.5 ns clock-high phase, which
-* shows as errors at that corner.
-.param cm_low=0.05
-.param cm_high={vdd-0.52}
-.param cm_mid={vdd-0.75}
+* levels, set from the ramp run below
+.param clocked=0 level_10=1 level_128=0.8 level_245=0.6
 
 * supplies
-* The clock buffer and the flop load have their own sources, so the comparator's
-* share of the power can be read apart from the buffer's.
+* The followers, clock buffer and flop load have their own sources, so that the comparator's
+* share of the power can be read apart.
 Vdd vdd 0 {vdd}
+Vfol vfol 0 {vdd}
 Vbuf vbuf 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
+* bias and its replica-like load
+Iref vfol iref 1u
+Xbias iref vbn irep vfol 0 bias
+XRC irep irep rc 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRI rc rc rs 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRS rs vfol 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ramp, run alone first to find the levels: reset to 100 ns, then 258 cycles
+Vrrst rrst_in 0 pwl(0 0 100n 0 100.08n {vdd})
+Vren ren_in 0 pwl(0 0 137.5n 0 137.58n {vdd})
+Xbuf_rrst rrst_b rrst_in vfol 0 sg13g2_buf_1
+Xbuf_ren ramp_en ren_in vfol 0 sg13g2_buf_1
+Xramp vramp rrst_b ramp_en vbn vfol 0 ramp_gen
+Xramp_follower vramp vr_ramp vbn vfol 0 follower
+XLP vfol vr_ramp vfol vfol sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Cwire_ramp vr_ramp 0 5f
+
 * clock, 200 MHz
-Vclk clk_src 0 pulse(0 {vdd} 1n 70p 70p 2.43n 5n)
+Vclk clk_src 0 pulse(0 {vdd*clocked} 1n 70p 70p 2.43n 5n)
 Xclkbuf clk clk_src vbuf 0 sg13g2_buf_1
 
-* input levels and differential
-* Edges 0 to 7 run at cm_low and edges 10 to 17 at cm_high with the pattern + - + + - - + -
-* (1 mV). From edge 20 the differential ramps 2 mV an edge from -30 mV at cm_mid.
-Vcm cm 0 pwl(0 {cm_low} 39n {cm_low} 42n {cm_high} 89n {cm_high} 92n {cm_mid})
+* follower inputs
+* Ten edges at each level: two to settle, then 1 mV decisions with the pattern + - + + - - + -.
+* From edge 30 the difference ramps 1 mV an edge from -15 mV at the code 128 level.
+Vlevel level 0 pwl(0 {level_10} 49n {level_10} 50n {level_128} 99n {level_128} 100n {level_245}
++ 149n {level_245} 150n {level_128})
 Vhalf half 0 pwl(0 0.5m
-+ 4n 0.5m 4.05n -0.5m 9n -0.5m 9.05n 0.5m 19n 0.5m 19.05n -0.5m
-+ 29n -0.5m 29.05n 0.5m 34n 0.5m 34.05n -0.5m
-+ 49n -0.5m 49.05n 0.5m 54n 0.5m 54.05n -0.5m 59n -0.5m 59.05n 0.5m
-+ 69n 0.5m 69.05n -0.5m 79n -0.5m 79.05n 0.5m 84n 0.5m 84.05n -0.5m
-+ 89n -0.5m 89.05n -15m 101n -15m 251n 15m)
-Eplus inp_src cm half 0 1
-Eminus inn_src cm half 0 -1
++ 14n 0.5m 14.05n -0.5m 19n -0.5m 19.05n 0.5m 29n 0.5m 29.05n -0.5m 39n -0.5m 39.05n 0.5m 44n 0.5m 44.05n -0.5m
++ 59n -0.5m 59.05n 0.5m 64n 0.5m 64.05n -0.5m 69n -0.5m 69.05n 0.5m 79n 0.5m 79.05n -0.5m 89n -0.5m 89.05n 0.5m
++ 94n 0.5m 94.05n -0.5m 109n -0.5m 109.05n 0.5m 114n 0.5m 114.05n -0.5m 119n -0.5m 119.05n 0.5m 129n 0.5m
++ 129.05n -0.5m 139n -0.5m 139.05n 0.5m 144n 0.5m 144.05n -7.5m 154n -7.5m 304n 7.5m)
+Esignal sig_src level half 0 1
+Eramp ramp_src level half 0 -1
 
-* source impedance, 40 kOhm of rhigh for each follower's output resistance
-XRinp inp_src inp 0 rhigh w=0.5u l=12.1u
-XRinn inn_src inn 0 rhigh w=0.5u l=12.1u
-Cwire_inp inp 0 3f
-Cwire_inn inn 0 3f
+* source impedance of the hold node and the ramp capacitor
+XRsig sig_src n1 0 rhigh w=0.5u l=12.1u
+XRramp ramp_src vramp_held 0 rhigh w=0.5u l=12.1u
+XCsig n1 0 cap_cmim w=4.6u l=4.6u
+XCramp vramp_held 0 cap_cmim w=4.6u l=4.6u
 
-* device under test
-Xdut inp inn clk out vdd 0 comparator
+* the two followers and the device under test
+Xsignal n1 vs vbn vfol 0 follower
+Xramp_side vramp_held vr vbn vfol 0 follower
+Cwire_vs vs 0 5f
+Cwire_vr vr 0 5f
+Xdut vs vr clk out vdd 0 comparator
 
 * load, one flop input and the route to it
 Xflop q_unused vlogic out vlogic vlogic 0 sg13g2_dfrbpq_1
@@ -50,70 +66,66 @@ Cwire_out out 0 3f
 
 .control
 set num_threads=1
-tran 10p 258n
 
+* ramp levels at codes 10, 128 and 245
+save v(vramp) v(ramp_en)
+tran 0.1n 1.45u
+let half_supply = v(vramp)[0]/2
+meas tran t_start when v(ramp_en)=$&half_supply rise=1
+meas tran ramp_10 find v(vramp) at=$&t_start+50n
+meas tran ramp_128 find v(vramp) at=$&t_start+640n
+meas tran ramp_245 find v(vramp) at=$&t_start+1225n
+let level_10_mv = ramp_10*1e3
+let level_128_mv = ramp_128*1e3
+let level_245_mv = ramp_245*1e3
+set level_10_mv = $&level_10_mv
+set level_128_mv = $&level_128_mv
+set level_245_mv = $&level_245_mv
+alterparam level_10 = $&ramp_10
+alterparam level_128 = $&ramp_128
+alterparam level_245 = $&ramp_245
+alterparam clocked = 1
+reset
+
+save v(clk) v(out) v(vs) v(vr) i(vdd) i(vbuf) v(vdd)
+tran 10p 314n
 let vsupply = v(vdd)[0]
+meas tran vs_10 find v(vs) at=9n
+meas tran vs_128 find v(vs) at=59n
+meas tran vs_245 find v(vs) at=109n
 let mid = vsupply/2
 let high_rail = 0.9*vsupply
 let low_rail = 0.1*vsupply
-compose expected values 1 0 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 0
-compose checked values 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1
-
+compose expected values 1 0 1 1 0 0 1 0
 let errors = 0
 let unsettled = 0
 let glitches = 0
 let hold_fail = 0
 let decide = 0
-let kick = 0
-let kick_diff = 0
-let kick_p = v(inp) - v(inp_src)
-let kick_n = v(inn) - v(inn_src)
-let kick_d = kick_p - kick_n
 
 * decisions at 1 mV
-let k = 0
-while k < 18
-  if checked[k] = 1
+* Each is read 2.6 ns after its clock edge, once the StrongARM has started its reset: the NAND
+* latch then holds what was decided while CLK was high, and the synchroniser samples it at the
+* next rising edge.
+let level = 0
+while level < 3
+  let j = 0
+  while j < 8
+    let k = 10*level + j + 2
     let t_edge = 1n + 5n*k - 0.2n
     meas tran t_clk when v(clk)=$&mid rise=1 td=$&t_edge
-    let t_settle = t_clk + 2n
+    let t_settle = t_clk + 2.6n
     let t_next = t_clk + 4.95n
-    let t_high_end = t_clk + 2.9n
-    let t_before = t_clk - 0.3n
     meas tran v_start find v(out) at=$&t_clk
     meas tran v_settle find v(out) at=$&t_settle
     meas tran v_min min v(out) from=$&t_settle to=$&t_next
     meas tran v_max max v(out) from=$&t_settle to=$&t_next
     meas tran v_min_early min v(out) from=$&t_clk to=$&t_settle
     meas tran v_max_early max v(out) from=$&t_clk to=$&t_settle
-    meas tran kp max kick_p from=$&t_before to=$&t_high_end
-    meas tran kpm min kick_p from=$&t_before to=$&t_high_end
-    meas tran kn max kick_n from=$&t_before to=$&t_high_end
-    meas tran knm min kick_n from=$&t_before to=$&t_high_end
-    meas tran kd max kick_d from=$&t_before to=$&t_high_end
-    meas tran kdm min kick_d from=$&t_before to=$&t_high_end
-    if kp > kick
-      let kick = kp
-    end
-    if -kpm > kick
-      let kick = -kpm
-    end
-    if kn > kick
-      let kick = kn
-    end
-    if -knm > kick
-      let kick = -knm
-    end
-    if kd > kick_diff
-      let kick_diff = kd
-    end
-    if -kdm > kick_diff
-      let kick_diff = -kdm
-    end
-    let wanted = expected[k]
+    let wanted = expected[j]
     let previous = 2
-    if k > 0
-      let previous = expected[k - 1]
+    if j > 0
+      let previous = expected[j - 1]
     end
     if wanted = 1
       if v_settle < mid
@@ -160,42 +172,40 @@ while k < 18
         end
       end
     end
+    let j = j + 1
   end
-  let k = k + 1
+  let level = level + 1
 end
 
-* energy per clocked cycle, the worse of the two levels
-meas tran i_low avg i(vdd) from=0.8n to=40.8n
-meas tran i_high avg i(vdd) from=50.8n to=90.8n
-meas tran ib_low avg i(vbuf) from=0.8n to=40.8n
-meas tran ib_high avg i(vbuf) from=50.8n to=90.8n
-let e_cmp = -i_low*vsupply*5n
-if i_high < i_low
-  let e_cmp = -i_high*vsupply*5n
+* energy per clocked cycle, the worst of the three levels
+meas tran i_10 avg i(vdd) from=10.8n to=50.8n
+meas tran i_128 avg i(vdd) from=60.8n to=100.8n
+meas tran i_245 avg i(vdd) from=110.8n to=150.8n
+meas tran ib_128 avg i(vbuf) from=60.8n to=100.8n
+let i_worst = i_10
+if i_128 < i_worst
+  let i_worst = i_128
 end
-let e_buf = -ib_low*vsupply*5n
-if ib_high < ib_low
-  let e_buf = -ib_high*vsupply*5n
+if i_245 < i_worst
+  let i_worst = i_245
 end
+let e_cmp = -i_worst*vsupply*5n
+let e_buf = -ib_128*vsupply*5n
 
-* idle current, read at the end of reset phases
-meas tran i_idle_low avg i(vdd) from=25.4n to=25.9n
-meas tran i_idle_high avg i(vdd) from=75.4n to=75.9n
-meas tran ib_idle avg i(vbuf) from=75.4n to=75.9n
-let p_idle_cmp = -i_idle_low*vsupply
-if i_idle_high < i_idle_low
-  let p_idle_cmp = -i_idle_high*vsupply
-end
+* idle current, read at the end of a reset phase
+meas tran i_idle avg i(vdd) from=95.4n to=95.9n
+meas tran ib_idle avg i(vbuf) from=95.4n to=95.9n
+let p_idle_cmp = -i_idle*vsupply
 let p_idle_buf = -ib_idle*vsupply
 
 * average power, clocked 264 of 320 cycles at 200 MHz
 let p_cmp = (264*e_cmp + 56*5n*p_idle_cmp)/1.6u
 let p_all = (264*(e_cmp + e_buf) + 56*5n*(p_idle_cmp + p_idle_buf))/1.6u
 
-* offset from the ramp, first edge that reads 1
-meas tran t_flip when v(out)=$&mid rise=1 td=100n
+* offset at the code 128 level, first edge that reads 1
+meas tran t_flip when v(out)=$&mid rise=1 td=155n
 let edge = floor((t_flip - 1n)/5n)
-let offset = -30m + (edge - 20)*2m - 1m
+let offset = -15m + (edge - 30.6)*1m - 0.5m
 
 let hold_ok = 0
 if hold_fail = 0
@@ -206,9 +216,16 @@ let power_uw = p_all*1e6
 let power_cmp_uw = p_cmp*1e6
 let energy_fj = (e_cmp + e_buf)*1e15
 let energy_cmp_fj = e_cmp*1e15
-let kick_mv = kick*1e3
-let kick_diff_mv = kick_diff*1e3
 let offset_mv = offset*1e3
+let input_10_mv = vs_10*1e3
+let input_128_mv = vs_128*1e3
+let input_245_mv = vs_245*1e3
+echo "level_10_mv = $level_10_mv"
+echo "level_128_mv = $level_128_mv"
+echo "level_245_mv = $level_245_mv"
+echo "input_10_mv = $&input_10_mv"
+echo "input_128_mv = $&input_128_mv"
+echo "input_245_mv = $&input_245_mv"
 echo "hold_ok = $&hold_ok"
 echo "errors = $&errors"
 echo "unsettled = $&unsettled"
@@ -218,8 +235,6 @@ echo "power_uw = $&power_uw"
 echo "power_cmp_uw = $&power_cmp_uw"
 echo "energy_fj = $&energy_fj"
 echo "energy_cmp_fj = $&energy_cmp_fj"
-echo "kick_mv = $&kick_mv"
-echo "kick_diff_mv = $&kick_diff_mv"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -20,6 +20,16 @@ Xfol in out vbn vddf vss follower
 XLP vddf out vddf vddf sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cload out vss 3f
 
+* copy with its source follower off, for the sink's own drain sweep
+* It has a bias of its own because its sink's gate on the shared VBN raised the output noise
+* by 4%. OUT is swept through a small kit resistor and read as a node, so the drop across the
+* resistor stays out of the knee.
+Iref2 vdd iref2 1u
+Xbias2 iref2 vbn2 vdd vdd vss bias
+Vsweep sweep 0 0.5
+XRsweep sweep outc vss rppd w=0.5u l=0.5u
+Xcopy vss outc vbn2 vdd vss follower
+
 * noise copy at a static 0.9 V input
 Vinn inn 0 0.9 ac 1
 Xfn inn outn vbn vdd vss follower
@@ -29,19 +39,15 @@ Cloadn outn vss 3f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(in) v(out) i(vfol) @n.xfol.xms.nsg13_lv_nmos[vdss]
+save v(vdd) v(in) v(out) i(vfol) v(outc) i(vsweep)
 tran 0.5n 4.5u
 
 * headroom at IN = 0.6 V
 meas tran vin06 avg v(in) from=0.4u to=0.5u
 meas tran vout06 avg v(out) from=0.4u to=0.5u
-meas tran vdss06 avg @n.xfol.xms.nsg13_lv_nmos[vdss] from=0.4u to=0.5u
 meas tran ifol06 avg i(vfol) from=0.4u to=0.5u
 let vgs_mv = (vin06-vout06)*1e3
 let sink_vds_mv = vout06*1e3
-let sink_vdsat_mv = vdss06*1e3
-let headroom_mv = vgs_mv+sink_vdsat_mv
-let sink_margin_mv = sink_vds_mv-sink_vdsat_mv
 let ifol_06_ua = -ifol06*1e6
 
 * transfer over the sweep
@@ -80,9 +86,6 @@ let settle_rise_ns = (tsr-4u)*1e9
 
 echo "vgs_mv = $&vgs_mv"
 echo "sink_vds_mv = $&sink_vds_mv"
-echo "sink_vdsat_mv = $&sink_vdsat_mv"
-echo "sink_margin_mv = $&sink_margin_mv"
-echo "headroom_mv = $&headroom_mv"
 echo "ifol_06_ua = $&ifol_06_ua"
 echo "gain_low = $&gain_low"
 echo "gain = $&gain"
@@ -94,6 +97,24 @@ echo "ifol_09_ua = $&ifol_09_ua"
 echo "power_two_uw = $&power_two_uw"
 echo "settle_fall_ns = $&settle_fall_ns"
 echo "settle_rise_ns = $&settle_rise_ns"
+
+* sink's saturation knee from the copy's drain sweep
+* The lv sink keeps rising by about 30%/V above its knee, so we take the straight line through
+* the saturated part (0.3 V and 0.5 V) and find the lowest drain voltage within 2% of that line.
+dc Vsweep 0 0.6 2m
+let isink = -i(vsweep)
+meas dc isink_low find isink when v(outc)=0.3
+meas dc isink_high find isink when v(outc)=0.5
+let slope = (isink_high - isink_low)/0.2
+let saturated = isink_low + slope*(v(outc) - 0.3)
+let ratio = isink/saturated
+meas dc vknee find v(outc) when ratio=0.98 cross=1
+let sink_vdsat_mv = vknee*1e3
+let headroom_mv = tran1.vgs_mv + sink_vdsat_mv
+let sink_margin_mv = tran1.sink_vds_mv - sink_vdsat_mv
+echo "sink_vdsat_mv = $&sink_vdsat_mv"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "headroom_mv = $&headroom_mv"
 
 * output noise, sparse solver
 delete all

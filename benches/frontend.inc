@@ -1,4 +1,4 @@
-* Readout front end for the sense and droop benches: bias, replica, pixel, integrator, follower load
+* Readout front end for the sense and droop benches: bias, pixel with replica, integrator, follower load
 * Phases repeat every 1.6 us (320 cycles of 5 ns) and reach the switches through kit buffers.
 
 Vdd vdd 0 {vdd}
@@ -6,8 +6,7 @@ Vss vss 0 0
 Iref vdd iref 1u
 
 Xbias iref vbn vcas vdd vss bias
-Xreplica vcas vrst vdd vss replica
-Xpixel col plate vrst sel rst vss pixel
+Xpixel_replica col plate sel rst vcas vrst vdd vss pixel_replica
 Xintegrator col n1 vcas pre_b smp_b hrst_b vdd vss integrator
 Xsignal n1 vs vbn vdd vss follower
 Cwire_vs vs vss 5f

@@ -4,6 +4,16 @@ Beakion sensitivity at N1: reset at pH 7.0, then N1 sampled at pH 6.75, 7.25 and
 
 .param cpass=10f qtrap=0 ttrap=1 t_release=480n t_cal=520n
 
+* ramp and ramp follower, run once in frame 4 to turn the N1 samples into codes
+* The codes are read where the two follower outputs meet, so the followers' mismatch counts.
+Vrrst rrst_in 0 pwl(0 0 6000n 0 6000.1n {vdd})
+Vren ren_in 0 pwl(0 0 6037.5n 0 6037.6n {vdd})
+Xbuf_rrst rrst_b rrst_in vdd vss sg13g2_buf_1
+Xbuf_ren ramp_en ren_in vdd vss sg13g2_buf_1
+Xramp vramp rrst_b ramp_en vbn vdd vss ramp_gen
+Xramp_follower vramp vr vbn vdd vss follower
+Cwire_vr vr vss 5f
+
 * pH steps at the start of frames 1, 2 and 3; each sample is read in the next frame while N1 holds it
 Vph ph 0 PWL(0 7.0 1600n 7.0 1610n 6.75 3200n 6.75 3210n 7.25 4800n 7.25 4810n 7.0)
 Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
@@ -37,6 +47,37 @@ meas tran fg_cal0 find v(plate) at=7418n
 meas tran fg_cal1 find v(plate) at=7455n
 let sens_mv_per_ph = (n1_725 - n1_675) / 0.5 * 1000
 meas tran vdd_700 find v(vdd) at=7400n
+
+* codes: the ramp follower's level at codes 10 and 245 sets the step, VS at each pH the code
+let half_700 = vdd_700 / 2
+meas tran t_ramp when v(ramp_en)=$&half_700 rise=1
+meas tran vr_0 find v(vr) at=$&t_ramp
+meas tran vr_10 find v(vr) at=$&t_ramp+50n
+meas tran vr_245 find v(vr) at=$&t_ramp+1225n
+meas tran vs_675 find v(vs) at=4200n
+meas tran vs_725 find v(vs) at=5800n
+meas tran vs_700 find v(vs) at=7400n
+let lsb = (vr_10 - vr_245) / 235
+let code_675 = (vr_0 - vs_675) / lsb
+let code_700 = (vr_0 - vs_700) / lsb
+let code_725 = (vr_0 - vs_725) / lsb
+let step_acid = code_675 - code_700
+let step_base = code_700 - code_725
+let step_min_codes = step_acid
+if step_base < step_acid
+  let step_min_codes = step_base
+end
+let in_window = 0
+if code_675 <= 245
+  if code_725 >= 10
+    if step_min_codes >= 15
+      let in_window = 1
+    end
+  end
+end
+let lsb_mv = lsb * 1000
+let ph_acid_limit = 7 - (245 - code_700) / ((code_675 - code_700) / 0.25)
+let ph_base_limit = 7 + (code_700 - 10) / ((code_700 - code_725) / 0.25)
 let dv1_mv = (vdd_700 - n1_700) * 1000
 let fg_release_mv = (fg_released - fg_reset) * 1000
 let col_offset_mv = (col_700 - vrst_700) * 1000
@@ -48,5 +89,13 @@ echo "fg_release_mv = $&fg_release_mv"
 echo "col_offset_mv = $&col_offset_mv"
 echo "coupling = $&coupling"
 echo "vrst_mv = $&vrst_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "code_675 = $&code_675"
+echo "code_700 = $&code_700"
+echo "code_725 = $&code_725"
+echo "step_min_codes = $&step_min_codes"
+echo "in_window = $&in_window"
+echo "ph_acid_limit = $&ph_acid_limit"
+echo "ph_base_limit = $&ph_base_limit"
 .endc
 .end

@@ -1,12 +1,9 @@
 * Beakion column: pixel, reset level, integration node, followers, ramp, comparator and logic
 .subckt column VDD VSS CLK RST_N IREF SEL FGRST PLATE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID
 
-* bias and reset level
+* bias, pixel with its reset-level replica, and integration node
 Xbias IREF VBN VCAS VDD VSS bias
-Xreplica VCAS VRST VDD VSS replica
-
-* pixel and integration node
-Xpixel COL PLATE VRST SEL RST VSS pixel
+Xpixel_replica COL PLATE SEL RST VCAS VRST VDD VSS pixel_replica
 Xintegrator COL N1 VCAS PRE_B SMP_B HRST_B VDD VSS integrator
 
 * signal and ramp paths, identical followers

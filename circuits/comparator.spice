@@ -1,4 +1,4 @@
-* Beakion comparator: PMOS-input StrongARM latch with a NAND hold latch
+* Beakion comparator: StrongARM latch with complementary inputs and a NAND hold latch
 .subckt comparator INP INN CLK OUT VDD VSS
 
 * clock inverter
@@ -8,17 +8,29 @@ XMCKP clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1
 * tail, on while CLK is high
 XMT tail clkb VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* input pair
-* minimum L gives the most current per fF of drain near V_SG = 0.4 V, which sets the
-* highest input level that still decides within 2 ns
+* PMOS input pair, decides the low half of the followers' range
+* minimum L gives the most current per fF of drain at low V_SG
 XM1 p1 INP tail VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM2 p2 INN tail VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* cross-coupled pair, small to keep the output nodes light
-XM3 outn outp p1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4 outp outn p2 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM5 outn outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XM6 outp outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* NMOS input pair, drains the p nodes apart where the inputs sit too high for the PMOS pair
+* (VDD - 0.26 V at ff, where that pair has V_SG under V_th). The long tail keeps its current
+* well below the charge paths', because more of it held the p nodes low and slowed the latch at ss.
+XMN1 p1 INP ntail VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2 p2 INN ntail VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNT ntail CLK VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* charge paths beside the PMOS pair, so the p nodes and outputs still rise when that pair is off
+XMQ1 p1 VSS tail VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ2 p2 VSS tail VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cross-coupled pair
+* At ss, 0 C, 1.08 V these sit near threshold with the outputs at mid-rail; 0.5u and 0.3u left
+* the latch too slow to regenerate in the clock-high phase at the top of the range.
+XM3 outn outp p1 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM4 outp outn p2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM5 outn outp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 outp outn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output reset
 * p1 and p2 have no reset switch of their own. They discharge through M3 and M4 into

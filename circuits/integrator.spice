@@ -21,8 +21,4 @@ XCH N1 VSS cap_cmim w=4.6u l=4.6u
 
 * hold reset of N1, long channel for the same leak reason as S0
 XP1 N1 HRST_B VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire load estimates
-Cwire_n0 N0 VSS 2f
-Cwire_n1 N1 VSS 3f
 .ends integrator

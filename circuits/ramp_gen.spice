@@ -2,9 +2,7 @@
 .subckt ramp_gen VRAMP RRST_B RAMP_EN VBN VDD VSS
 
 * ramp capacitor
-* With 13.2u the whole column read pH 6.75, 7.0 and 7.25 as codes 229, 206, 187 at tt, 237, 215, 194
-* at ss and 223, 205, 183 at ff. 0.955 times the area moves ss away from 245 at pH 6.75, while the
-* smallest step, 18 at ff, shrinks by about one code.
+* sets the step so that pH 6.75 stays below code 245 at ss while the smallest step keeps 15 codes
 XCR VRAMP VSS cap_cmim w=12.9u l=12.9u  ; 250 fF, about 274 fF on the node
 
 * reset switch

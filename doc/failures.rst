@@ -91,15 +91,51 @@ NOR latch behind the StrongARM added hysteresis
 Comparator too slow at ss with high inputs
     At ss, 0 C, 1.08 V the PMOS input pair is in weak inversion with
     V_SG near 0.4 V, and 1 mV decisions at inputs above about 0.55 V do not
-    finish within the 2.5 ns clock-high phase. The column keeps its crossings
-    below that level at ss (VS is one follower V_GS below N1); this is open
-    until an NMOS input pair or a lower follower output is chosen.
+    finish within the 2.5 ns clock-high phase. The entry below records the
+    fix.
+
+Comparator did not cover the ramp
+    The ramp follower starts one V_GS below VDD, so at the top of the code
+    window the PMOS pair had too little V_SG. With the input level swept
+    (signoff sim of the comparator deck, schematic) the 1 mV decisions
+    needed V_SG of at least 0.45 V at tt, 0.35 V at ff and more than 0.55 V
+    at ss, where the follower leaves 0.26 to 0.35 V. No follower level fits
+    both ends at ss, 1.08 V, because the window (0.37 V there) and the
+    follower's sink headroom leave too little for a PMOS pair alone. Three
+    designs were tried. An NMOS pair on the outputs held both outputs low
+    and nothing regenerated (4 to 5 errors of 8 at every level). An NMOS
+    pair on the p nodes with always-on PMOS charge paths beside the input
+    pair decided at tt and ff, but at ss the latch sat balanced at mid-rail
+    with 0.5u and 0.3u cross-coupled devices. A stronger NMOS tail made ss
+    worse (5 errors), and cutting the NMOS path once an output rose added
+    2 to 15 mV of offset. The kept design has the NMOS pair on the p nodes
+    with a 0.3u/2u tail, 1u/0.5u charge paths and a 1.5u and 1u latch. It
+    makes no error at the levels of codes 10, 128 and 245 at all three
+    corners, deciding within 2.03 ns at ss. It costs power: the comparator
+    with its clock buffer takes 20.0 uW at tt against 9.2 uW before.
+
+Comparator deck judged decisions at 2 ns
+    The old deck read each decision 2 ns after the clock edge. The
+    synchroniser samples CMP at the next rising edge, and the NAND latch
+    holds whatever the StrongARM finished before its reset, so a decision
+    counts if it is done by the end of the clock-high phase. The deck now
+    reads it 2.6 ns after the edge and checks that it holds through the
+    reset phase.
 
 Comparator power over its line
-    The comparator with its clock buffer takes 9.2 uW at tt against a line of
-    8 uW (42 fJ a cycle in the comparator, 13 fJ in the buffer). Smaller
-    inverters and no reset switches under the latch came down from 57 fJ;
-    more needs a smaller input pair, at a cost in speed, noise and offset.
+    The PMOS-input comparator with its clock buffer took 9.2 uW at tt
+    against a line of 8 uW (42 fJ a cycle in the comparator, 13 fJ in the
+    buffer). Smaller inverters and no reset switches under the latch came
+    down from 57 fJ. The complementary input stage that now covers the ramp
+    takes 20.0 uW, mostly the NMOS pair's current through the charge paths
+    while the clock is high. The column power row still has room for it.
+
+Ramp capacitor sizes
+    With a 13.2u ramp capacitor the whole column read pH 6.75, 7.0 and 7.25
+    as codes 229, 206, 187 at tt, 237, 215, 194 at ss and 223, 205, 183 at
+    ff. The capacitor went to 12.9u (0.955 times the area), which moved ss
+    away from 245 at pH 6.75 and shrank the smallest step, 18 at ff, by
+    about one code.
 
 Codes near the top of the window
     With a 261 fF ramp capacitor the whole column read pH 6.75 as code 229 at
@@ -113,3 +149,33 @@ Co-simulated logic lost its ports
     ("input counts 4/0"). The column bench now runs one transient only, so
     its passivation is built as a fixed share of the FG capacitance instead of
     being measured first.
+
+C_hold top plate open in LVS
+    The cmim PCell insets its TopMetal1 0.41 um from the MIM edge at
+    4.6 um, against 0.05 um at 6.4 um, so the N1 strip stopped 0.21 um short
+    of the plate. The strip now runs into the plate, and C_hold moved
+    0.35 um closer to C0, which the TopMetal1 spacing still allows.
+
+pSD gaps between the integrator's PMOS
+    Three PMOS PCells placed 0.42 um apart left 0.06 um gaps between their
+    pSD shapes (pSD.b). One pSD rectangle now covers all three.
+
+Follower sink knee read from the slope
+    The first headroom measure took the knee as the lowest OUT at which the
+    sink current was within 2% of its value at 0.5 V. The 8u/10u sink's
+    current keeps rising by about 30%/V above its real knee (about 0.12 V),
+    so that measure found 0.43 V. The knee is now taken against the straight
+    line through the saturated part of a drain sweep.
+
+Block decks failed with an undrawn bias
+    The follower's and the pixel's block decks first took their bias from
+    the schematic of the bias mirror. signoff judges a drawn block's row
+    only when every cell in its deck is drawn, so the rows failed. The
+    follower's deck now biases VBN with an 8u/8u diode fed by the bench's
+    1 uA, and the pixel's feeds VCAS with 30 nA through one self-cascoded
+    PMOS unit of the mirror.
+
+Pixel deck fell back to a transient start
+    With RST ramped up from 0, the floating gate had no DC path at t = 0 and
+    the operating point failed. RST and SEL are now held high from the
+    start, which leaves FG at VRST.
