@@ -58,12 +58,13 @@ $(SYNTH)/column_ctrl.spice: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(S
 # drawn cells, from the one layout script
 layout: $(GDS)
 
-build/gds/%.gds: layout/draw.py layout/%.py
+build/gds/%.gds: layout/draw.py
 	$(KLAYOUT) -r layout/draw.py -rd cells=$*
 
 # Each block's shortest bench at the crossings of the specification's ranges, and the whole
 # column once at ff, 1.08 V, 70 C; outside CI, results in doc/crossings.rst
 CROSS_CORNERS = ss_1p08V_0C ss_1p32V_0C ff_1p08V_70C ss_bcs_1p08V_0C ss_bcs_1p32V_0C ff_wcs_1p08V_70C ff_wcs_1p32V_70C
+CROSS_JOBS    ?= 4
 CROSS_BENCHES = bias sense integrator follower ramp comparator
 CROSS_RUNS    = $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),cross-$(bench)@$(corner))) \
                 cross-column@ff_1p08V_70C
@@ -71,7 +72,7 @@ CROSS_RUNS    = $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNER
 .PHONY: crossings window-yield
 crossings: cosim layout
 	mkdir -p build/crossings
-	$(MAKE) --no-print-directory -k -j 4 $(CROSS_RUNS)
+	$(MAKE) --no-print-directory -k -j $(CROSS_JOBS) $(CROSS_RUNS)
 
 cross-%:
 	signoff sim crossings/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \

@@ -1,6 +1,5 @@
 ramp generator: slope, span, linearity, reset and leakage, with the ramp follower
 .param vdd={vdd}
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

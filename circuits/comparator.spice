@@ -61,6 +61,4 @@ XMB4 qba q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1p ps=1.68u pd=0.6u
 XMON OUT qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOP OUT qb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire load estimate
-Cwire_clkb clkb VSS 0.5f
 .ends comparator

@@ -2,8 +2,10 @@
 .subckt ramp_gen VRAMP RRST_B RAMP_EN VBN VDD VSS
 
 * ramp capacitor
-* sets the step so that pH 6.75 stays below code 245 at ss while the smallest step keeps 15 codes
-XCR VRAMP VSS cap_cmim w=12.9u l=12.9u  ; 250 fF, about 274 fF on the node
+* Sets the step. The pixel's mismatch against its replica spreads the reset-level code by about
+* 16 codes at tt, so the window is centred for the spread: pH 6.75 of the highest-current pixel
+* stays below code 245 while the lowest-current one keeps steps of 15 codes.
+XCR VRAMP VSS cap_cmim w=12.3u l=12.3u  ; 227 fF, about 251 fF on the node
 
 * reset switch
 * Kept small because its gate charge lands on VRAMP when it opens.

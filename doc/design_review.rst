@@ -96,8 +96,10 @@ First review of the plan
      - medium
      - Follower V_GS + V_DSsat within 0.5 V at ss, 0 C, 1 uA, input 0.6 V
        (the follower deck measured 0.40 V).
-     - the crossings run before the corners close
-     - no, with the corner work
+     - row headroom_vgs_plus_swept_knee of the follower's own configuration
+       at every corner, and the follower deck at the crossings
+       (doc/crossings.rst)
+     - yes
    * - DR11
      - About 1,500 PSP devices over 3.7 us took 17 to 33 minutes.
      - medium
@@ -151,4 +153,74 @@ Second review of the plan
        16-conversion baseline stays. Droop goes into the error budget with
        the valid reading time after reset.
      - droop bench; error budget (not built yet, listed)
+     - partly
+
+Review of the first built column
+--------------------------------
+
+The built column was reviewed against its own runs. R3.5 and the model half
+of R3.6 come with the model and the logic flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R3.1
+     - The ramp follower starts one V_GS below VDD, where the PMOS input pair
+       has too little V_SG: 4 to 6 wrong 1 mV decisions of 8 near the top of
+       the window at tt and ff, and none finished above 0.55 V at ss.
+     - high
+     - An NMOS input pair on the p nodes with always-on PMOS charge paths, so
+       the comparator decides from 0.41 V at ss to 1.05 V at ff.
+     - project row comparator_errors at the ramp levels of codes 10, 128 and
+       245 at every corner; the comparator's own configuration; crossings
+     - yes
+   * - R3.2
+     - The code window had no input range or yield; a pixel 2 sigma off its
+       replica moves its code by about 15%.
+     - medium
+     - The sense bench turns each sample into codes through the ramp and both
+       followers; the ramp capacitor went to 12.3u so that the window holds
+       the spread.
+     - stretch rows reset_code_spread and code_window_yield on the 30-sample
+       run; make window-yield at 300 samples
+     - yes
+   * - R3.3
+     - CI took 37 to 40 minutes, and the configurations ran one after
+       another, so the drawn cells' runs would wait for the power bench.
+     - medium
+     - Every configuration starts at once. The power bench is unchanged,
+       because its 1,666 logic transistors set its time.
+     - CI wall time in the README
+     - yes
+   * - R3.4
+     - The noise bench read C0, C_hold and the comparator's input device by
+       instance name, and the follower deck probed a device instance; the
+       extracted netlists rename both.
+     - medium
+     - Capacitances come from AC runs at N1 and VRAMP, device sizes from the
+       schematic, and the follower's sink knee from node voltages.
+     - row noise on the extracted netlists
+     - yes
+   * - R3.5
+     - The ripple capture window is about 0.2 ns short in the slow Liberty
+       with the 5% derate once clock-tree buffers sit on the ripple nets.
+     - high
+     - Shorten the chain and constrain hrst_b and fgrst_req (with the flow).
+     - rows flow_setup and flow_hold (listed in signoff/pending)
+     - no
+   * - R3.6
+     - A slip that raises sensitivity passes the sensitivity row, and one
+       that the model follows cannot be caught by the model row.
+     - medium
+     - Fault bias_two_units leaves one of the three I_REP units out, which
+       lowers the ss sensitivity below 100 mV/pH. The model half comes with
+       the model.
+     - row sensitivity under the fault; model row (listed)
      - partly

@@ -179,3 +179,13 @@ Pixel deck fell back to a transient start
     With RST ramped up from 0, the floating gate had no DC path at t = 0 and
     the operating point failed. RST and SEL are now held high from the
     start, which leaves FG at VRST.
+
+Code window too narrow for the pixel's mismatch
+    The 30-sample mismatch run of the sense bench at tt (extracted pixel,
+    integrator and follower, signoff sim) spread the reset-level code by
+    16 codes (sigma, mean 202), and 5 of 30 samples read pH 6.75 above code
+    245 (up to 266). The mismatch is that of the ISFET against its replica
+    (about 8% of current), which the pixel's size fixes. The ramp capacitor
+    went from 12.9u to 12.3u, which scales every code by about 0.92; over
+    the same samples that keeps all 30 within the window, with a smallest
+    step of 15.5 codes in the lowest-current sample.

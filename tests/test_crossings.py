@@ -1,0 +1,47 @@
+import pytest
+
+from beakion import crossings
+from beakion.measure import MeasureError
+
+RUN = """ngspice run
+vgs_mv = 276.5
+headroom_mv = 392.5
+gain = 0.91
+"""
+
+
+def write_run(folder, bench, corner, text):
+    (folder / f"{bench}@{corner}.log").write_text(f"{bench} {corner}: ...\n")
+    run = folder / f"{bench}@{corner}" / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
+def test_figures_of_the_named_bench_and_corner(tmp_path):
+    write_run(tmp_path, "follower", "ss_1p08V_0C", RUN)
+    assert crossings.figures(tmp_path, "follower", "ss_1p08V_0C") == {"headroom_mv": 392.5, "vgs_mv": 276.5, "gain": 0.91}
+
+
+def test_other_corner_fails(tmp_path):
+    write_run(tmp_path, "follower", "ss_1p08V_0C", RUN)
+    with pytest.raises(MeasureError):
+        crossings.figures(tmp_path, "follower", "ff_1p08V_70C")
+
+
+def test_garbled_figure_fails(tmp_path):
+    write_run(tmp_path, "follower", "ss_1p08V_0C", RUN.replace("gain = 0.91", "gain = nan"))
+    with pytest.raises(MeasureError):
+        crossings.figures(tmp_path, "follower", "ss_1p08V_0C")
+
+
+def test_table_marks_a_run_that_printed_nothing(tmp_path):
+    write_run(tmp_path, "follower", "ss_1p08V_0C", RUN)
+    write_run(tmp_path, "follower", "ff_1p08V_70C", "timestep too small\n")
+    text = crossings.table(tmp_path)
+    assert "headroom_mv 392.5" in text
+    assert "did not run: not printed: headroom_mv, vgs_mv, gain" in text
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        crossings.table(tmp_path)
