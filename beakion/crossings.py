@@ -18,11 +18,12 @@ SHOWN = {
 
 
 def figures(folder, bench, corner):
-    """The shown figures of one run, from the 'name = number' lines of its run log."""
-    log = Path(folder, f"{bench}@{corner}", "spec", bench, corner, "run.log")
-    if not log.exists():
-        raise MeasureError(f"no run log {log}")
-    return read_figures(log.read_text(), SHOWN[bench])
+    """The shown figures of one run, from the 'name = number' lines of its deck's and post script's logs."""
+    run = Path(folder, f"{bench}@{corner}", "spec", bench, corner)
+    logs = [run / "run.log", run / "post.log"]
+    if not logs[0].exists():
+        raise MeasureError(f"no run log {logs[0]}")
+    return read_figures("\n".join(log.read_text() for log in logs if log.exists()), SHOWN[bench])
 
 
 def table(folder):

@@ -45,3 +45,10 @@ def test_table_marks_a_run_that_printed_nothing(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         crossings.table(tmp_path)
+
+
+def test_post_script_figures_count(tmp_path):
+    write_run(tmp_path, "column", "ff_1p08V_70C", "ngspice run\n")
+    post = tmp_path / "column@ff_1p08V_70C" / "spec" / "column" / "ff_1p08V_70C" / "post.log"
+    post.write_text("code_675 = 204\ncode_700 = 186\ncode_725 = 170\nstep_min_codes = 16\n")
+    assert crossings.figures(tmp_path, "column", "ff_1p08V_70C")["step_min_codes"] == 16

@@ -1,0 +1,86 @@
+Code window and its yield
+=========================
+
+The column reads N1 with a falling ramp that starts at VDD, so a code is the
+number of clock cycles until the ramp follower's output drops below the signal
+follower's. A higher pH leaves N1 nearer VDD and reads a lower code. The window
+is codes 10 to 245, and a reading is good when pH 6.75, 7.0 and 7.25 stay inside
+it with steps of at least 15 codes.
+
+The sense bench turns every run into codes. It runs the ramp once through its
+own follower, takes the step from the follower's output between codes 10 and
+245, and reads each pH's code where that output meets the signal follower's.
+Both followers and the ramp take part in the mismatch, so the codes include
+their offsets. These are estimates from the ramp's levels: the whole column,
+with the logic's latency subtracted, reads about 4 codes lower (for example
+222, 201 and 183 at tt where the estimate gave 226, 205 and 185 with the same
+ramp).
+
+Input range
+-----------
+
+At the three sign-off corners (``signoff run`` of the models configuration on
+2026-12-21, with the pixel, integration node and follower extracted and the
+comparator, bias and ramp from their schematics), pH 7.0 after a reset at pH 7.0
+lands near code 190, and the window reaches these pH values. They are
+extrapolated from the local steps on each side, so they are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code at pH 7.0
+     - Acid end (code 245)
+     - Basic end (code 10)
+   * - tt_1p20V_27C
+     - 188
+     - pH 6.27
+     - pH 9.43
+   * - ss_1p08V_0C
+     - 195
+     - pH 6.37
+     - pH 9.49
+   * - ff_1p32V_70C
+     - 186
+     - pH 6.20
+     - pH 9.46
+
+The acid side is the short one, because incorporation signals lower the pH. It
+cannot be widened by moving the reset level down alone: that needs a larger
+step per code, which shrinks the 15-code steps.
+
+Yield under mismatch
+--------------------
+
+The pixel's ISFET is matched to its replica only as well as two 0.5u/4u halves
+each allow, and their current ratio sets the reset-level code. The ramp
+capacitor was sized to centre the window on that spread (doc/failures.rst, code
+window too narrow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Reset-level code, mean and sigma
+     - Inside the window
+     - Misses
+   * - signoff run, rows reset_code_spread and code_window_yield
+     - 30
+     - 185.5, 14.7 codes
+     - 30 of 30
+     - none
+   * - make window-yield
+     - 300
+     - 189.6, 15.6 codes
+     - 294 of 300 (98.0%)
+     - samples 60, 70, 176, 271 and 298 read pH 6.75 at codes 245.4 to 261.0;
+       sample 163 (123 mV/pH) has a step of 14.5 codes
+
+Both runs are at tt with fixed seeds (signoff's samples 1 to 30 and 1 to 300),
+on the same netlists as above. The 300-sample run took about 30 minutes on a
+shared 8-core machine. The rows are stretch rows of the project's own, so they
+are printed and gate nothing: reset_code_spread bounds the sigma at 7.5 codes
+(half the smallest step) and code_window_yield asks for every sample, and both
+are missed at 300 samples. A trim of the reset level, or a larger ISFET, is what
+would close them.
