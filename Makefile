@@ -62,7 +62,7 @@ build/gds/%.gds: layout/draw.py
 	$(KLAYOUT) -r layout/draw.py -rd cells=$*
 
 # Each block's shortest bench at the crossings of the specification's ranges, and the whole
-# column once at ff, 1.08 V, 70 C; outside CI, results in doc/crossings.rst
+# column once at ff, 1.08 V, 70 C; outside CI, results in Crossings of the specification's ranges
 CROSS_CORNERS = ss_1p08V_0C ss_1p32V_0C ff_1p08V_70C ss_bcs_1p08V_0C ss_bcs_1p32V_0C ff_wcs_1p08V_70C ff_wcs_1p32V_70C
 CROSS_JOBS    ?= 4
 CROSS_BENCHES = bias sense integrator follower ramp comparator
@@ -79,7 +79,7 @@ cross-%:
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; tail -2 build/crossings/$*.log; exit $$status
 
 # The code window's yield over 300 mismatch samples of the sense bench at typical; outside CI,
-# results in doc/code_window.rst
+# results in Code window and its yield
 window-yield: layout
 	signoff sim signoff/beakion.toml sense --corner $(TYPICAL) --samples 300 --out build/window_yield \
 	  | tee build/window_yield.log

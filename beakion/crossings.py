@@ -1,4 +1,4 @@
-"""Table of the crossings runs (make crossings) for doc/crossings.rst, from their signoff sim logs."""
+"""Table of the crossings runs (make crossings) for the crossings document, from their signoff sim logs."""
 import sys
 from pathlib import Path
 

@@ -54,8 +54,8 @@ Yield under mismatch
 
 The pixel's ISFET is matched to its replica only as well as two 0.5u/4u halves
 each allow, and their current ratio sets the reset-level code. The ramp
-capacitor was sized to centre the window on that spread (doc/failures.rst, code
-window too narrow).
+capacitor was sized to centre the window on that spread (Design failures, code
+window too narrow for the pixel's mismatch).
 
 .. list-table::
    :header-rows: 1

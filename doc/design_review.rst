@@ -98,7 +98,7 @@ First review of the plan
        (the follower deck measured 0.40 V).
      - row headroom_vgs_plus_swept_knee of the follower's own configuration
        at every corner, and the follower deck at the crossings
-       (doc/crossings.rst)
+       (Crossings of the specification's ranges)
      - yes
    * - DR11
      - About 1,500 PSP devices over 3.7 us took 17 to 33 minutes.

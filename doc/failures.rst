@@ -189,3 +189,42 @@ Code window too narrow for the pixel's mismatch
     went from 12.9u to 12.3u, which scales every code by about 0.92; over
     the same samples that keeps all 30 within the window, with a smallest
     step of 15.5 codes in the lowest-current sample.
+
+Comparator layout decided one way every time
+    The first comparator layout had the tail device in the middle of the
+    input pair, so its gate line (clkb) coupled 0.57 fF into INN and only
+    0.35 fF into INP, a kick of about 13 mV. Moving the tail to the far end
+    and making the Metal3 tracks mirror-symmetric brought the mismatched
+    couplings under 0.02 fF.
+
+Buried layer and Metal1 area rules in the comparator
+    The kit's deck generates a buried layer 1 um inside a large n-well, so
+    the end ntaps broke NBL.a and taps closer than 3 um broke NBL.b. The
+    taps moved inward and 3.5 um apart. Via pads on short source and drain
+    strips were under the 0.09 um2 Metal1 minimum (M1.d) and were enlarged.
+
+Drawn comparator misses its own row
+    The comparator drawn first as two device rows with a routing channel of
+    long Metal3 tracks (521 um2) is DRC-clean and matches in LVS, but its
+    extraction added 10.1 fF on each of outp and outn and 7.4 to 7.6 fF on
+    p1 and p2. Through the drawn followers it made 2, 11 and 9 wrong 1 mV
+    decisions at tt, ss and ff, where the schematic makes none. It was
+    redrawn as two mirrored columns stacked along the current path, with the
+    input pair as a cross-quad (215 um2): p1 and p2 carry 2.48 fF each and
+    outp and outn 3.65 and 3.67 fF. That cell makes 0, 7 and 4 wrong
+    decisions in its own deck and 8, 9 and 5 in the column's comparator deck.
+    The outp and outn lines still cross the INN and INP lanes (about 0.06 fF
+    each), so each decision kicks the opposite input through the hold node's
+    31 kOhm source, and a 0 after a 1 is lost; with those four capacitors
+    deleted from the extracted netlist, tt made no error. The column's
+    benches simulate the comparator's schematic until the row is met.
+
+Offsets from unmatched crossings in the comparator
+    In the compact layout, INP and INN crossed the tail row at two heights,
+    so INP saw about 0.14 fF more load and 0.07 fF more clkb than INN, a
+    4.9 mV offset; the crossing now runs over the VDD rail between two VDD
+    shields, which matches every INP and INN pair within 0.01 fF. p1
+    crossing in Metal2 and p2 in Metal3 left p1 0.047 fF heavier, enough for
+    3 wrong decisions at the top level at tt; a Metal2 stub on p2 evens them.
+    The clock inverter at one end of the logic row put CLK next to the outp
+    inverter (1.9 mV); it is now split into halves at both ends.

@@ -20,30 +20,58 @@ column and latches the code.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the `signoff` run or
-`signoff sim` named in its row. The limits are the specification's.
+The pixel with its replica, the integration node and the follower are drawn (layout/draw.py), and
+every bench of the models configuration simulates their extracted netlists (capacitance only). The
+bias mirror, the ramp generator and the comparator are simulated from their schematics: the bias and
+ramp are not drawn yet, and the drawn comparator does not meet its own row yet (see below). In the
+tables, "extracted" means that the drawn cells in that bench come from their extraction while the bias
+mirror and the ramp generator come from their schematics; signoff's own report calls such a row "met
+on the schematic", because not every cell in it is drawn. Each figure names the run that made it. The
+limits in the first table are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 152.3 / 133.0 / 176.5 mV/pH | tt / ss / ff | schematic | `signoff run` |
-| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 5.8% (30 samples) | tt | schematic | `signoff run` |
-| sensitivity, stretch | at least 150 mV/pH | 152.3 mV/pH | tt | schematic | `signoff run` |
-| whole column at typical, smallest step | at least 15 codes | 19 (codes 222, 200, 181) | tt | schematic | `signoff run` |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 19 / 21 / 19 | tt / ss / ff | schematic | `signoff run` |
-| whole column, lowest code | at least 10 | 181 / 185 / 179 | tt / ss / ff | schematic | `signoff run` |
-| whole column, highest code | at most 245 | 222 / 228 / 219 | tt / ss / ff | schematic | `signoff run` |
-| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.017 mV | ff, 70 C | schematic | `signoff run` |
-| column power converting every 1.6 us | at most 70 uW | 45.2 uW | tt, 1.2 V, 27 C | schematic, logic as synthesised kit cells | `signoff run` |
-| column power, stretch | at most 30 uW | 45.2 uW, unmet | tt | schematic | `signoff run` |
-| input-referred noise of a reading | at most 0.015 pH rms | 0.0106 pH rms | tt | estimate from .noise on the schematic | `signoff run` |
+| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 151.9 / 132.6 / 174.8 mV/pH | tt / ss / ff | extracted | `signoff run` |
+| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.4% (30 samples) | tt | extracted | `signoff run` |
+| sensitivity, stretch | at least 150 mV/pH | 151.9 mV/pH | tt | extracted | `signoff run` |
+| whole column at typical, smallest step | at least 15 codes | 17 (codes 204, 185, 168) | tt | extracted, comparator schematic | `signoff run` |
+| whole column after trapped charge and reset, smallest step | at least 15 codes | 17 / 17 / 17 | tt / ss / ff | extracted, comparator schematic | `signoff run` |
+| whole column, lowest code | at least 10 | 168 / 171 / 166 | tt / ss / ff | extracted, comparator schematic | `signoff run` |
+| whole column, highest code | at most 245 | 204 / 207 / 201 | tt / ss / ff | extracted, comparator schematic | `signoff run` |
+| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0047 mV | ff, 70 C | extracted | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | 57.6 uW | tt, 1.2 V, 27 C | extracted, comparator schematic, logic as synthesised kit cells | `signoff run` |
+| column power, stretch | at most 30 uW | 57.6 uW, unmet | tt | as above | `signoff run` |
+| input-referred noise of a reading | at most 0.015 pH rms | 0.0096 pH rms | tt | estimate from .noise, extracted, comparator schematic | `signoff run` |
 | model against transistors on sensitivity | within 10% | not built | | | pending |
 | logic bench around the model, reset test | 0 failures, 0 unknowns | not built as rows; `make test-logic` passes | | RTL | pending |
 | routed counter: violations, setup and hold slack | 0, at least 0 ns | not built | | | pending |
 
-The `signoff run` is `signoff run signoff/beakion.toml` in a clean clone on 2026-12-20, as CI runs it.
-The codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
-after reset; the noise bench prints each term in mV at N1 (at tt: shot noise 0.89, follower pair 0.80,
-comparator 0.60, quantization 0.60, ramp 0.47, kT/C 0.43, ISFET flicker 0.17, in all 1.61 mV).
+The project's own rows, with limits of our own:
+
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| comparator_errors: wrong 1 mV decisions through the followers at the ramp levels of codes 10, 128 and 245 | 0 | 0 / 0 / 0 | tt / ss / ff | comparator schematic, followers extracted | `signoff run` |
+| reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 15.0 codes, unmet | tt | extracted | `signoff run` |
+| code_window_yield (stretch): share of samples with pH 6.75 to 7.25 inside codes 10 to 245, steps of 15 | 1 | 1.0 (30 samples); 0.98 of 300 | tt | extracted | `signoff run`; `make window-yield` |
+| pixel_replica current_ratio: pixel current over I_REP | 0.92 to 1.08 | 1.011 / 1.008 / 1.035 | tt / ss / ff | extracted | `signoff run signoff/pixel_replica.toml` |
+| integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
+| follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
+| comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 2 / 11 / 9, unmet | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
+
+Every drawn cell passes DRC and LVS in its own configuration (areas: pixel_replica 180 um2,
+integrator 163 um2, follower 207 um2, comparator 521 um2). The comparator's two-row
+layout adds about 10 fF on each output node and 7.5 fF on each p node, with small coupling differences
+between its halves, and misses its own row; it stays listed in signoff/pending until a compact,
+mirror-symmetric layout meets it, and the column's benches simulate its schematic meanwhile.
+
+Each `signoff run` is that configuration's run in the clean clone of 2026-12-21, as CI runs it. The
+codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
+after reset; the noise bench prints each term in mV at N1 (at tt: follower pair 0.77, shot noise 0.73, quantization 0.60, comparator 0.51, ramp 0.47, kT/C 0.36, ISFET flicker 0.14, in all 1.46 mV). The integration and
+ramp capacitances come from AC runs at the corner (116.5 fF on N0 and N1 together while sampling, 48.5 fF on N1 alone, 253.5 fF on VRAMP at tt).
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
+against transistors) are in "Crossings of the specification's ranges", and the code window's input
+range and yield in "Code window and its yield", both under doc/.
 
 ## Commands
 
@@ -53,9 +81,19 @@ at N1:
     make typical
 
 The tests, exactly as CI runs them (Python tests, the Icarus test of the logic, then `signoff run` on
-every configuration in signoff/):
+every configuration in signoff/, all started together):
 
     make test
+
+The drawn cells into build/gds, with their pictures in doc/:
+
+    make layout
+
+Outside CI, each block's shortest bench at the crossings of the specification's ranges, and the code
+window's yield over 300 mismatch samples:
+
+    make crossings
+    make window-yield
 
 ## Sign-off
 
@@ -64,21 +102,27 @@ help`). It simulates the benches at the corners of the specification and holds e
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-Two runs of .ci/run in a clean clone took 37 and 34 minutes on 8 cores (131 and 118 core-minutes), against an aim
-of 30 minutes. The power bench, with the 1,666 transistors of the synthesised logic, runs for about
-35 minutes on one core, and the column bench about 30 minutes a corner; both start together.
+A run of .ci/run in a clean clone with an empty HOME took 31 minutes on 8 cores (1,841 s), against
+an aim of 30 minutes. Every configuration in signoff/ starts at once; the four drawn cells' runs end
+within two minutes, and the models configuration sets the time. Its longest run is the power bench,
+about 30 minutes on one core for the 1,666 transistors of the synthesised logic over one conversion,
+while the three column runs take about 25 minutes each beside it. The aim is missed by about a minute,
+and the power bench is what sets it.
 
 ## Design
 
 The pixel ISFET (1u/4u, 40 fF of MIM on its floating gate) runs near 28 nA in weak inversion. Its drain
 is held one V_GS below VCAS by the cascode MC, so the floating gate sees no drain swing. The replica
 is a diode-connected copy of the ISFET and MC, fed with I_REP = 30 nA from the bias mirror, and
-gives the reset level VRST. C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
+gives the reset level VRST. The pixel and its replica are one cell, pixel_replica, with each ISFET
+drawn as two 0.5u/4u halves in one row (dummy, pixel, replica, replica, pixel, dummy). C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
 so N1 falls about 0.37 V at pH 7.0 and typical, and pH moves it by about 150 mV/pH.
 
-The ramp is a 100 nA sink into 250 fF, started from VDD, so the code is ratiometric in the two
+The ramp is a 100 nA sink into 227 fF of MIM, started from VDD, so the code is ratiometric in the two
 currents, which both come from IREF. Signal and ramp pass through identical NMOS followers into a
-PMOS-input StrongARM comparator. column_ctrl counts 320 cycles a conversion with a ripple counter,
+StrongARM comparator with complementary inputs: a PMOS pair decides the low half of the followers'
+range, and an NMOS pair that drains the p nodes, with always-on PMOS charge paths beside the PMOS
+pair, decides the top of it, where the ramp follower starts one V_GS below VDD. column_ctrl counts 320 cycles a conversion with a ripple counter,
 sets the phases, synchronises the comparator and latches the code, which it flags with VALID.
 
 | port | direction | function |
@@ -92,6 +136,25 @@ sets the phases, synchronises the comparator and latches the code, which it flag
 | PLATE | inout | floating gate, the ISFET's sensing node |
 | CODE[7:0], VALID | out | code of the last conversion, valid from cycle 264 for 8 cycles |
 
-The replica has a VDD port that the column architecture (Blocks) does not list, because its
-row-select copy needs VDD on its gate to match the pixel's. The logic clocks its phase registers only
+pixel_replica has a VDD port that the column architecture (Blocks) does not list, because the
+replica's row-select copy needs VDD on its gate to match the pixel's. The logic clocks its phase registers only
 in the 10 slots where a phase changes, and stops its synchroniser once the code is captured.
+
+## Layout and planted faults
+
+layout/draw.py draws the four core cells with the kit's PCells and hand-placed straight wires, and
+writes build/gds/CELL.gds and doc/layout_CELL.png. Each drawn cell has a configuration of kind
+analog in signoff/ with the three corners and one row on that block alone, run with the cell's
+extracted netlist.
+
+| cell | layout |
+|---|---|
+| pixel_replica | ![pixel_replica](doc/layout_pixel_replica.png) |
+| integrator | ![integrator](doc/layout_integrator.png) |
+| follower | ![follower](doc/layout_follower.png) |
+| comparator | ![comparator](doc/layout_comparator.png) |
+
+Two planted faults run with the configurations, each a patch in tests/faults applied to a copy:
+bias_two_units leaves one of the three I_REP units out of the bias mirror, which the sensitivity row
+catches at ss, and select_labels_swapped swaps the port labels of the pixel's row select and the
+replica's select copy, which LVS of pixel_replica catches.
