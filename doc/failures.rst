@@ -203,7 +203,7 @@ Buried layer and Metal1 area rules in the comparator
     taps moved inward and 3.5 um apart. Via pads on short source and drain
     strips were under the 0.09 um2 Metal1 minimum (M1.d) and were enlarged.
 
-Drawn comparator misses its own row
+Drawn comparator misses the column's comparator row
     The comparator drawn first as two device rows with a routing channel of
     long Metal3 tracks (521 um2) is DRC-clean and matches in LVS, but its
     extraction added 10.1 fF on each of outp and outn and 7.4 to 7.6 fF on
@@ -211,13 +211,17 @@ Drawn comparator misses its own row
     decisions at tt, ss and ff, where the schematic makes none. It was
     redrawn as two mirrored columns stacked along the current path, with the
     input pair as a cross-quad (215 um2): p1 and p2 carry 2.48 fF each and
-    outp and outn 3.65 and 3.67 fF. That cell makes 0, 7 and 4 wrong
-    decisions in its own deck and 8, 9 and 5 in the column's comparator deck.
-    The outp and outn lines still cross the INN and INP lanes (about 0.06 fF
-    each), so each decision kicks the opposite input through the hold node's
-    31 kOhm source, and a 0 after a 1 is lost; with those four capacitors
-    deleted from the extracted netlist, tt made no error. The column's
-    benches simulate the comparator's schematic until the row is met.
+    outp and outn 3.65 and 3.67 fF. That cell made 0, 7 and 4 wrong
+    decisions in its own deck, because outp and outn crossed the INN and INP
+    lanes (about 0.06 fF each) and kicked the opposite input after each
+    decision. Taking the outputs out in Metal4 past the input lanes, with a
+    grounded plate only where they cross, cut that coupling to 0.026 fF and
+    met the cell's own row at every corner. The column's comparator deck,
+    through the followers at the ramp levels, still gives 5, 4 and 7 wrong
+    decisions with about 1 mV of offset and hysteresis: 0.023 fF more on one
+    output moved the offset by 2 mV, so no layout trim meets both decks.
+    The next step is in the circuit (more input-pair area, or more output
+    capacitance against the wiring), measured on the schematic first.
 
 Offsets from unmatched crossings in the comparator
     In the compact layout, INP and INN crossed the tail row at two heights,
@@ -228,3 +232,9 @@ Offsets from unmatched crossings in the comparator
     3 wrong decisions at the top level at tt; a Metal2 stub on p2 evens them.
     The clock inverter at one end of the logic row put CLK next to the outp
     inverter (1.9 mV); it is now split into halves at both ends.
+
+Shield beside the comparator's output lines
+    A VSS Metal3 shield running 2.2 um beside each Metal3 output line added
+    0.5 fF to each output and 0.13 fF between them, and every corner then
+    made 12 wrong decisions. The outputs now run in Metal4, shielded only
+    where they cross the input lanes.

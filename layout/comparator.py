@@ -11,6 +11,8 @@ METAL2 = (10, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
@@ -39,6 +41,8 @@ VSS_LANE = 1.99
 LANES = {"inner": 2.9, "outer": 3.35, "clkb": 3.8}
 EDGE = 5.25
 VDD_LINK = 5.1
+SHIELD = 0.25
+OUT_TURN = 4.35
 
 # Logic columns left to right, NMOS over PMOS on one gate, with the clock inverter split in two
 # halves at the ends, away from the latch's q and qb tracks and alike for outp and outn:
@@ -78,6 +82,12 @@ def via2(top, x, y, upright=False):
     box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(top, METAL2, x - a, y - b, x + a, y + b)
     box(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def via3(top, x, y):
+    box(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    box(top, METAL4, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
 def stack(top, x, y):
@@ -230,11 +240,20 @@ def draw(layout):
         wire(top, METAL1, x_line, m3[3][1], x_line, m5[3][1], 0.155)
         y_plate = (m3[0].bottom + m5[0].top) / 2
         y_out = y_plate + (0.25 if s < 0 else -0.25)
-        x_logic = s * (3 * LOGIC_PITCH + 0.185)
         stack(top, s * OUT_VIA, y_out)
-        wire(top, METAL3, x_logic, y_out, -x_line, y_out)
+        wire(top, METAL3, s * OUT_VIA, y_out, -x_line, y_out)
         stack(top, -x_line, y_out)
-        rows["out", s] = (x_logic, y_out)
+
+        # The output leaves the core in Metal4 and turns down outside the lanes. A grounded Metal3
+        # plate lies between it and the inner input lane where they cross, to keep each decision
+        # from coupling into the opposite input.
+        x_turn = s * OUT_TURN
+        via3(top, s * OUT_VIA, y_out)
+        wire(top, METAL4, s * OUT_VIA, y_out, x_turn, y_out)
+        box(top, METAL3, s * (VSS_LANE - 0.145), y_out - SHIELD, s * (LANES["inner"] + 0.27), y_out + SHIELD)
+        via2(top, s * VSS_LANE, y_out, True)
+        rows["out", s] = (x_turn, y_out)
+        rows["probe", s] = (s * OUT_VIA, y_out)
 
         # VSS lane: charge-path gate, M5 and its reset, rail
         x_vss = s * VSS_LANE
@@ -362,8 +381,11 @@ def draw(layout):
         (kind, x), = points[net]
         wire(top, METAL1, x, y_pad, x, y_1, 0.155)
         stack(top, x, y_1)
+        via3(top, x, y_1)
+        box(top, METAL3, x - 0.2, y_1 - 0.2, x + 0.2, y_1 + 0.2)
         x_out, y_out = rows["out", side]
-        wire(top, METAL3, x_out, y_out, x, y_1)
+        wire(top, METAL4, x_out, y_out, x_out, y_1)
+        wire(top, METAL4, x_out, y_1, x, y_1)
     # CLK passes under the logic row to both clock inverter halves, clear of the lines down to
     # the output inverters
     y_under = sum(vdd_low) / 2
@@ -413,7 +435,7 @@ def draw(layout):
         x0, y, x1 = rows["cross", net]
         label(top, net, (x0, y - 0.1, x1, y + 0.1), metal3)
     for side, net in ((-1, "outn"), (1, "outp")):
-        x, y = rows["out", side]
+        x, y = rows["probe", side]
         label(top, net, (x - 0.1, y - 0.1, x + 0.1, y + 0.1), metal3)
     x = clk_pads[1][0]
     label(top, "CLK", (x - 0.1, y_pad + 0.3, x + 0.1, y_clk - 0.3), metal3)
