@@ -12,16 +12,16 @@ own follower, takes the step from the follower's output between codes 10 and
 245, and reads each pH's code where that output meets the signal follower's.
 Both followers and the ramp take part in the mismatch, so the codes include
 their offsets. These are estimates from the ramp's levels: the whole column,
-with the logic's latency subtracted, reads about 4 codes lower (for example
-222, 201 and 183 at tt where the estimate gave 226, 205 and 185 with the same
-ramp).
+with the logic's latency subtracted, reads about 3 codes lower (204, 185 and 168
+at tt in the clean-clone run with the comparator's schematic, where the
+estimate gave 208, 188 and 170).
 
 Input range
 -----------
 
-At the three sign-off corners (``signoff run`` of the models configuration on
-2026-12-21, with the pixel, integration node and follower extracted and the
-comparator, bias and ramp from their schematics), pH 7.0 after a reset at pH 7.0
+At the three sign-off corners (the clean-clone ``signoff run`` of the models
+configuration on 2026-12-21, with the pixel, integration node and follower
+extracted and the bias and ramp from their schematics), pH 7.0 after a reset at pH 7.0
 lands near code 190, and the window reaches these pH values. They are
 extrapolated from the local steps on each side, so they are estimates.
 
@@ -67,7 +67,7 @@ window too narrow for the pixel's mismatch).
      - Misses
    * - signoff run, rows reset_code_spread and code_window_yield
      - 30
-     - 185.5, 14.7 codes
+     - 185.5, 15.0 codes
      - 30 of 30
      - none
    * - make window-yield

@@ -179,7 +179,8 @@ of R3.6 come with the model and the logic flow.
      - An NMOS input pair on the p nodes with always-on PMOS charge paths, so
        the comparator decides from 0.41 V at ss to 1.05 V at ff.
      - project row comparator_errors at the ramp levels of codes 10, 128 and
-       245 at every corner; the comparator's own configuration; crossings
+       245 at every corner (met with the schematic, listed as pending with the
+       drawn cell's figures); the comparator's own configuration; crossings
      - yes
    * - R3.2
      - The code window had no input range or yield; a pixel 2 sigma off its

@@ -18,18 +18,22 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL5 = (67, 0)
 TOP_METAL1 = (126, 0)
+METAL4 = (50, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
+VIA3 = (49, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+METAL1_PIN, METAL1_TEXT = PIN[METAL1], TEXT[METAL1]
+METAL3_PIN, METAL3_TEXT = PIN[METAL3], TEXT[METAL3]
 
 ROW_PITCH = 1.4
 
 
 def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(x0, y0, x1, y1))
+    cell.shapes(cell.layout().layer(*layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def place(top, name, params, x, y, mirror=False):
@@ -310,6 +314,429 @@ def draw_pixel_replica(layout):
     return top
 
 
+# comparator: two mirrored device columns about x = 0, logic row under the VSS rail
+MIRROR = {"p1": "p2", "p2": "p1", "outp": "outn", "outn": "outp", "INP": "INN", "INN": "INP"}
+
+# Core column left of the axis, top to bottom: name, kind, w, l, upper strip, lower strip, gate,
+# gate contact end, space above. The right column is its mirror with MIRROR applied, so the input
+# pair comes out as a cross-quad (M2b over M1a on the left, M1b over M2a on the right).
+COLUMN = [
+    ("MT", "pmos", 0.75, 0.13, "VDD", "tail", "clkb", "outer", 0.0),
+    ("M2b", "pmos", 1.5, 0.13, "tail", "p2", "INN", "outer", 0.21),
+    ("M1a", "pmos", 1.5, 0.13, "p1", "tail", "INP", "outer", 0.65),
+    ("MQ1", "pmos", 1.0, 0.5, "tail", "p1", "VSS", "outer", 0.21),
+    ("M3", "pmos", 1.5, 0.13, "p1", "outn", "outp", "inner", 0.21),
+    ("M5", "nmos", 1.0, 0.13, "outn", "VSS", "outp", "inner", 0.7),
+    ("MN1", "nmos", 1.0, 0.13, "p1", "ntail", "INP", "outer", 0.21),
+]
+GAP = 0.65                  # active edge to the axis
+P_INNER, P_OUTER = 0.85, 1.4
+OUT_VIA = 1.4
+P_STUB = 0.32
+GATE_LINE = 0.31
+VSS_LANE = 1.99
+LANES = {"inner": 2.9, "outer": 3.35, "clkb": 3.8}
+EDGE = 5.25
+VDD_LINK = 5.1
+SHIELD = 0.25
+OUT_TURN = 4.35
+
+# Logic columns left to right, NMOS over PMOS on one gate, with the clock inverter split in two
+# halves at the ends, away from the latch's q and qb tracks and alike for outp and outn:
+# N strips (left, right), P strips (left, right), gate, side of the N-P drain join or None
+LOGIC = [
+    ("MCKN", "MCKP", 0.15, 0.3, ("clkb", "VSS"), ("clkb", "VDD"), "CLK", "left"),
+    ("MIN2", "MIP2", 0.15, 0.25, ("VSS", "resetb"), ("VDD", "resetb"), "outn", "right"),
+    ("MON", "MOP", 0.5, 1.0, ("VSS", "OUT"), ("VDD", "OUT"), "qb", "right"),
+    ("MB3", "MB1", 0.5, 0.5, ("qb", "qba"), ("qb", "VDD"), "resetb", "left"),
+    ("MB4", "MB2", 0.5, 0.5, ("qba", "VSS"), ("VDD", "qb"), "q", None),
+    ("MA4", "MA2", 0.5, 0.5, ("VSS", "qa"), ("q", "VDD"), "qb", None),
+    ("MA3", "MA1", 0.5, 0.5, ("qa", "q"), ("VDD", "q"), "setb", "right"),
+    ("MIN1", "MIP1", 0.15, 0.25, ("setb", "VSS"), ("setb", "VDD"), "outp", "left"),
+    ("MCKN", "MCKP", 0.15, 0.3, ("VSS", "clkb"), ("VDD", "clkb"), "CLK", "right"),
+]
+LOGIC_PITCH = 1.1
+
+
+def wire(top, layer, x0, y0, x1, y1, half=0.1):
+    box(top, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def via1_bar(top, x, y, upright=False):
+    a, b = (0.105, 0.145) if upright else (0.145, 0.105)
+    box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL1, x - a, y - b, x + a, y + b)
+    a, b = (0.1, 0.145) if upright else (0.145, 0.1)
+    box(top, METAL2, x - a, y - b, x + a, y + b)
+
+
+def via2(top, x, y, upright=False):
+    a, b = (0.1, 0.145) if upright else (0.145, 0.1)
+    box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL2, x - a, y - b, x + a, y + b)
+    box(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def via3(top, x, y):
+    box(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    box(top, METAL4, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def stack(top, x, y):
+    via1_bar(top, x, y)
+    via2(top, x, y)
+    box(top, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label_on(top, name, shape, layers):
+    box(top, layers[0], *shape)
+    x, y = (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
+    top.shapes(top.layout().layer(*layers[1])).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+
+
+def mos(top, kind, w, l, trans):
+    """Place a MOS; return its active, its Metal1 strips sorted by x then y, and its gate poly."""
+    layout = top.layout()
+    device = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": 1})
+    top.insert(pya.DCellInstArray(device.cell_index(), trans))
+    active = trans * device.dbbox_per_layer(layout.layer(*ACTIVE))
+    gate = trans * device.dbbox_per_layer(layout.layer(*POLY))
+    strips = {(b.left, b.bottom, b.right, b.top) for b in
+              (trans * s.dbox for s in device.shapes(layout.layer(*METAL1)).each())}
+    return active, [pya.DBox(*s) for s in sorted(strips)], gate
+
+
+def turned(top, kind, w, l, side, inner, y0):
+    """A MOS with horizontal strips, active from |x| = inner outwards and its bottom at y0."""
+    if side < 0:
+        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(-inner, y0))
+    else:
+        trans = pya.DTrans(pya.DTrans.M45, pya.DVector(inner, y0))
+    active, strips, gate = mos(top, kind, w, l, trans)
+    strips.sort(key=lambda b: b.bottom)
+    return active, strips[0], strips[-1], gate
+
+
+def side_contact(top, active, gate, outward):
+    """Contacted poly pad beyond the left (outward < 0) or right end of a turned gate."""
+    edge = active.right if outward > 0 else active.left
+    x = edge + outward * 0.34
+    y = gate.center().y
+    half = max(0.15, gate.height() / 2)
+    box(top, POLY, edge, gate.bottom, x + outward * 0.15, gate.top)
+    box(top, POLY, x - 0.15, y - half, x + 0.15, y + half)
+    box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(top, METAL1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    return x, y
+
+
+def span(*boxes):
+    """Metal1 fill over the common x range of strips, between their outer y edges."""
+    x0 = max(b.left for b in boxes)
+    x1 = min(b.right for b in boxes)
+    return x0, min(b.bottom for b in boxes), x1, max(b.top for b in boxes)
+
+
+def draw_comparator(layout):
+    top = layout.create_cell("comparator")
+
+    # core columns
+    rows = {}
+    y = 0.0
+    for name, kind, w, l, upper, lower, gate_net, end, space in COLUMN:
+        y -= space + l + 0.68
+        for side in (-1, 1):
+            active, bottom, upper_strip, gate = turned(top, kind, w, l, side, GAP, y)
+            outward = side if end == "outer" else -side
+            pad = side_contact(top, active, gate, outward)
+            rows[name, side] = (active, bottom, upper_strip, pad)
+
+    def row(name, side):
+        return rows[name, side]
+
+    # resets beside M5 and M6
+    for side in (-1, 1):
+        m5 = row("M5", side)[0]
+        active, bottom, upper_strip, gate = turned(top, "nmos", 0.2, 0.13, side, 2.25, m5.bottom - 0.03)
+        pad = side_contact(top, active, gate, side)
+        rows["MR", side] = (active, bottom, upper_strip, pad)
+
+    # tail switch of the NMOS pair on the axis
+    y_mn = row("MN1", -1)[0].bottom
+    mnt_top = y_mn - 0.3
+    trans = pya.DTrans(pya.DTrans.R90, pya.DVector(0.15, mnt_top - 2.68))
+    mnt, mnt_strips, mnt_gate = mos(top, "nmos", 0.3, 2.0, trans)
+    mnt_strips.sort(key=lambda b: b.bottom)
+    clk_pads = [side_contact(top, mnt, mnt_gate, side) for side in (-1, 1)]
+
+    y_top = row("MT", -1)[0].top
+    vdd_rail = (y_top + 0.5, y_top + 2.3)
+    vss_rail = (mnt.bottom - 1.2, mnt.bottom - 0.4)
+
+    for side in (-1, 1):
+        s = side
+
+        def net(name):
+            return MIRROR.get(name, name) if s > 0 else name
+
+        mt, m2b, m1a, mq, m3, m5, mn, mr = (row(n, s) for n in ("MT", "M2b", "M1a", "MQ1", "M3", "M5", "MN1", "MR"))
+
+        # VDD to the rail, tail and p node joins, output node plate
+        strip = mt[2]
+        box(top, METAL1, strip.left, strip.bottom, strip.right, vdd_rail[0] + 0.1)
+        x0, y0, x1, y1 = span(mt[1], m2b[2])
+        box(top, METAL1, 0, y0, s * mt[0].width() + s * GAP, y1)
+        x0, y0, x1, y1 = span(m1a[1], mq[2])
+        box(top, METAL1, 0, y0, s * (mq[0].width() + GAP), y1)
+        box(top, METAL1, *span(mq[1], m3[2]))
+        box(top, METAL1, *span(m3[1], m5[2]))
+
+        # M5 and its reset share VSS and the output node
+        for a, b in ((m5[1], mr[1]), (m5[2], mr[2])):
+            box(top, METAL1, min(a.left, b.left, a.right, b.right), min(a.bottom, b.bottom),
+                max(a.left, b.left, a.right, b.right), max(a.top, b.top))
+
+        # ntail bar to the axis
+        strip = mn[1]
+        box(top, METAL1, 0, strip.bottom, s * (mn[0].width() + GAP), strip.top)
+
+        # p-node crossing between the M2b and M1a rows
+        y_upper = m2b[0].bottom
+        y_lower = m1a[0].top
+        x_far = s * P_OUTER
+        box(top, METAL1, x_far - 0.145, y_upper - 0.145, x_far + 0.145, m2b[1].top)
+        stack(top, x_far, y_upper)
+        box(top, METAL3, x_far - 0.2, y_upper - 0.2, x_far + 0.2, y_upper + 0.2)
+        x_near = -s * P_INNER
+        x_own = s * P_INNER
+        box(top, METAL1, x_own - 0.145, m1a[2].bottom, x_own + 0.145, y_lower + 0.145)
+        via1_bar(top, x_own, y_lower)
+        if net("p2") == "p2":
+            # the left half's p2 crosses in Metal3, p1 passes under it in Metal2
+            wire(top, METAL3, x_far, y_upper, x_near, y_upper)
+            wire(top, METAL3, x_near, y_upper, x_near, y_lower)
+            via2(top, x_near, y_lower)
+        else:
+            wire(top, METAL2, x_far, y_upper, x_near, y_upper)
+            wire(top, METAL2, x_near, y_upper, x_near, y_lower)
+
+        # p node down to the charge path, M3 and MN1
+        y_p = (span(mq[1], m3[2])[1] + span(mq[1], m3[2])[3]) / 2
+        y_n = mn[2].center().y
+        wire(top, METAL2, x_own, y_lower, x_own, y_n)
+        via1_bar(top, x_own, y_p)
+        via1_bar(top, x_own, y_n)
+
+        # cross-coupled gates: a Metal1 line beside the axis, reached by the other half's output
+        x_line = s * GATE_LINE
+        wire(top, METAL1, x_line, m3[3][1], x_line, m5[3][1], 0.155)
+        y_plate = (m3[0].bottom + m5[0].top) / 2
+        y_out = y_plate + (0.25 if s < 0 else -0.25)
+        stack(top, s * OUT_VIA, y_out)
+        wire(top, METAL3, s * OUT_VIA, y_out, -x_line, y_out)
+        stack(top, -x_line, y_out)
+
+        # The output leaves the core in Metal4 and turns down outside the lanes. A grounded Metal3
+        # plate lies between it and the inner input lane where they cross, to keep each decision
+        # from coupling into the opposite input.
+        x_turn = s * OUT_TURN
+        via3(top, s * OUT_VIA, y_out)
+        wire(top, METAL4, s * OUT_VIA, y_out, x_turn, y_out)
+        box(top, METAL3, s * (VSS_LANE - 0.145), y_out - SHIELD, s * (LANES["inner"] + 0.27), y_out + SHIELD)
+        via2(top, s * VSS_LANE, y_out, True)
+        rows["out", s] = (x_turn, y_out)
+        rows["probe", s] = (s * OUT_VIA, y_out)
+
+        # VSS lane: charge-path gate, M5 and its reset, rail
+        x_vss = s * VSS_LANE
+        wire(top, METAL2, x_vss, mq[3][1], x_vss, sum(vss_rail) / 2)
+        via1_bar(top, x_vss, mq[3][1], True)
+        via1_bar(top, x_vss, (m5[1].bottom + m5[1].top) / 2, True)
+        via1_bar(top, x_vss, sum(vss_rail) / 2, True)
+
+        # input and clkb lanes beside the column
+        x_inner, x_outer, x_clkb = (s * LANES[k] for k in ("inner", "outer", "clkb"))
+        # The inputs cross over the VDD rail between two VDD shields, so that each has the rail
+        # below it and the other input and a shield beside it.
+        y_rail = sum(vdd_rail) / 2
+        y_cross = {"INP": y_rail + 0.225, "INN": y_rail - 0.225}
+        inner_net, outer_net = net("INP"), net("INN")
+        for x_gate, y_gate, x_lane in ((m1a[3][0], m1a[3][1], x_inner), (mn[3][0], mn[3][1], x_inner),
+                                       (m2b[3][0], m2b[3][1], x_outer), (mt[3][0], mt[3][1], x_clkb),
+                                       (mr[3][0], mr[3][1], x_clkb)):
+            wire(top, METAL1, x_gate, y_gate, x_lane, y_gate, 0.155)
+            via1_bar(top, x_lane, y_gate, True)
+        wire(top, METAL2, x_inner, y_cross["INP"], x_inner, mn[3][1])
+        wire(top, METAL2, x_outer, y_cross["INP"], x_outer, m2b[3][1])
+        via2(top, x_inner, y_cross[inner_net], True)
+        via2(top, x_outer, y_cross[outer_net], True)
+        wire(top, METAL3, x_inner, y_cross[inner_net], -x_outer, y_cross[inner_net])
+        rows["cross", inner_net] = (min(x_inner, -x_outer), y_cross[inner_net], max(x_inner, -x_outer))
+        rows["clkb", s] = (x_clkb, mt[3][1])
+
+    # shields of the input crossing
+    for y in (sum(vdd_rail) / 2 - 0.675, sum(vdd_rail) / 2 + 0.675):
+        wire(top, METAL3, -4.0, y, 4.0, y)
+        for x in (-4.0, 4.0):
+            stack(top, x, y)
+
+    # the tail line on the axis
+    upper = span(row("MT", -1)[1], row("M2b", -1)[2])
+    lower = span(row("M1a", -1)[1], row("MQ1", -1)[2])
+    box(top, METAL1, -0.1, lower[1], 0.1, upper[3])
+
+    # p1 crosses the tail line in Metal2 and p2 in Metal3, so p2 gets a Metal2 stub over the
+    # tail bar below to balance their loads
+    y_stub = (lower[1] + lower[3]) / 2
+    wire(top, METAL2, P_STUB, y_stub, P_INNER, y_stub)
+
+    # NMOS tail switch: ntail above, VSS below, CLK pads joined in Metal2
+    box(top, METAL1, -0.15, mnt_strips[-1].bottom, 0.15, row("MN1", -1)[1].top)
+    box(top, METAL1, -0.15, vss_rail[1] - 0.1, 0.15, mnt_strips[0].top)
+    y_clk = clk_pads[0][1]
+    for x, _ in clk_pads:
+        via1_bar(top, x, y_clk)
+    wire(top, METAL2, clk_pads[0][0], y_clk, clk_pads[1][0], y_clk)
+    for x, _ in clk_pads:
+        via2(top, x, y_clk)
+
+    # logic row under the VSS rail
+    y_clkb = vss_rail[0] - 0.4
+    y_n = y_clkb - 0.9
+    y_1 = y_n - 0.35
+    y_pad = y_1 - 0.52
+    y_2 = y_pad - 0.52
+    y_p = y_2 - 0.35
+    vdd_low = (y_p - 2.3, y_p - 1.5)
+    points = {}
+    p_actives = []
+    for index, (n_name, p_name, w_n, w_p, n_nets, p_nets, gate_net, join) in enumerate(LOGIC):
+        centre = (index - 4) * LOGIC_PITCH
+        shapes = []
+        for kind, w, y0 in (("nmos", w_n, y_n), ("pmos", w_p, y_p - w_p)):
+            probe = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": "0.13u", "ng": 1})
+            width = probe.dbbox_per_layer(layout.layer(*ACTIVE)).width()
+            shapes.append(mos(top, kind, w, 0.13, pya.DTrans(centre - width / 2, y0)))
+        (n_active, n_strips, n_gate), (p_active, p_strips, p_gate) = shapes
+        p_actives.append(p_active)
+        n_strips.sort(key=lambda b: b.left)
+        p_strips.sort(key=lambda b: b.left)
+
+        # shared gate and its pad on the side away from the drain join
+        x_gate = n_gate.center().x
+        box(top, POLY, n_gate.left, p_gate.top, n_gate.right, n_gate.bottom)
+        pad_right = join == "left" if join else p_nets[0] != "VDD"
+        x_pad = x_gate + (0.185 if pad_right else -0.185)
+        box(top, POLY, x_pad - 0.15, y_pad - 0.15, x_pad + 0.15, y_pad + 0.15)
+        box(top, CONT, x_pad - 0.08, y_pad - 0.08, x_pad + 0.08, y_pad + 0.08)
+        box(top, METAL1, x_pad - 0.155, y_pad - 0.155, x_pad + 0.155, y_pad + 0.155)
+        points.setdefault(gate_net, []).append(("pad", x_pad))
+
+        # sources to the rails, drains joined across the gap or left for the routing
+        for strips, nets, is_n in ((n_strips, n_nets, True), (p_strips, p_nets, False)):
+            for strip, net in zip(strips, nets):
+                if net == "VSS" and is_n:
+                    box(top, METAL1, strip.left, strip.bottom, strip.right, vss_rail[0] + 0.1)
+                elif net == "VDD" and not is_n:
+                    box(top, METAL1, strip.left, vdd_low[1] - 0.1, strip.right, strip.top)
+                elif join and net == n_nets[0 if join == "left" else 1]:
+                    if is_n:
+                        other = p_strips[0 if join == "left" else 1]
+                        box(top, METAL1, min(strip.left, other.left), other.top,
+                            max(strip.right, other.right), strip.top)
+                        points.setdefault(net, []).append(("join", strip.center().x))
+                elif not is_n:
+                    points.setdefault(net, []).append(("stub", strip.center().x))
+                else:
+                    points.setdefault(net, []).append(("n", strip))
+
+    # series nodes of the NAND latch
+    for net in ("qa", "qba"):
+        a, b = (s for kind, s in points.pop(net))
+        box(top, METAL1, a.left, a.bottom, b.right, min(a.top, b.top))
+
+    # logic nets: (net, track)
+    tracks = {"q": y_1, "qb": y_2, "resetb": y_pad, "setb": y_pad}
+    for net, y in tracks.items():
+        xs = []
+        for kind, x in points[net]:
+            if kind == "pad" and y != y_pad:
+                wire(top, METAL1, x, y_pad, x, y, 0.155)
+            elif kind == "stub":
+                box(top, METAL1, x - 0.08, y_p, x + 0.08, y + 0.145)
+            via1_bar(top, x, y, kind in ("join", "stub"))
+            xs.append(x)
+        wire(top, METAL2, min(xs), y, max(xs), y)
+
+    # outputs of the latch stage in, clocks out
+    for side, net in ((-1, "outn"), (1, "outp")):
+        (kind, x), = points[net]
+        wire(top, METAL1, x, y_pad, x, y_1, 0.155)
+        stack(top, x, y_1)
+        via3(top, x, y_1)
+        box(top, METAL3, x - 0.2, y_1 - 0.2, x + 0.2, y_1 + 0.2)
+        x_out, y_out = rows["out", side]
+        wire(top, METAL4, x_out, y_out, x_out, y_1)
+        wire(top, METAL4, x_out, y_1, x, y_1)
+    # CLK passes under the logic row to both clock inverter halves, clear of the lines down to
+    # the output inverters
+    y_under = sum(vdd_low) / 2
+    for (kind, x_clk), (x_pad, _) in zip(sorted(points["CLK"]), clk_pads):
+        stack(top, x_clk, y_pad)
+        wire(top, METAL3, x_pad, y_clk, x_pad, y_under)
+        wire(top, METAL3, x_pad, y_under, x_clk, y_under)
+        wire(top, METAL3, x_clk, y_under, x_clk, y_pad)
+    joins = [x for kind, x in points["clkb"]]
+    for x_clkb in joins:
+        box(top, METAL1, x_clkb - 0.08, y_n, x_clkb + 0.08, y_clkb + 0.145)
+        via1_bar(top, x_clkb, y_clkb, True)
+    for side in (-1, 1):
+        x_lane, y_lane = rows["clkb", side]
+        wire(top, METAL2, x_lane, y_lane, x_lane, y_clkb)
+    wire(top, METAL2, min(joins), y_clkb, max(joins), y_clkb)
+
+    # wells, taps and rails
+    core_p = [rows[n, s][0] for n in ("MT", "M2b", "M1a", "MQ1", "M3") for s in (-1, 1)]
+    left = min(b.left for b in core_p)
+    bottom = min(b.bottom for b in core_p)
+    box(top, NWELL, left - 0.31, bottom - 0.31, -left + 0.31, vdd_rail[1] + 0.2)
+    box(top, PSD, left - 0.3, bottom - 0.18, -left + 0.3, y_top + 0.18)
+    logic_left = min(b.left for b in p_actives)
+    logic_right = max(b.right for b in p_actives)
+    logic_bottom = min(b.bottom for b in p_actives)
+    box(top, NWELL, logic_left - 0.31, vdd_low[0] - 0.2, logic_right + 0.31, y_p + 0.31)
+    box(top, PSD, logic_left - 0.18, logic_bottom - 0.3, logic_right + 0.18, y_p + 0.3)
+    for rail in (vdd_rail, vdd_low):
+        tie = layout.create_cell("ntap1", "SG13_dev", {"w": "2u", "l": "0.6u"})
+        top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(-1.0, (rail[0] + rail[1]) / 2 - 0.3)))
+        box(top, METAL1, -EDGE, rail[0], EDGE, rail[1])
+        for side in (-1, 1):
+            via1_bar(top, side * VDD_LINK, (rail[0] + rail[1]) / 2, True)
+    for side in (-1, 1):
+        wire(top, METAL2, side * VDD_LINK, sum(vdd_rail) / 2, side * VDD_LINK, sum(vdd_low) / 2)
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{2 * EDGE - 0.4:.2f}u", "l": "0.5u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(-EDGE + 0.2, sum(vss_rail) / 2 - 0.25)))
+    box(top, METAL1, -EDGE, vss_rail[0], EDGE, vss_rail[1])
+
+    # ports and probed nets
+    metal1 = (METAL1_PIN, METAL1_TEXT)
+    metal3 = (METAL3_PIN, METAL3_TEXT)
+    label_on(top, "VDD", (-EDGE, vdd_rail[0], EDGE, vdd_rail[1]), metal1)
+    label_on(top, "VSS", (-EDGE, vss_rail[0], EDGE, vss_rail[1]), metal1)
+    for net in ("INP", "INN"):
+        x0, y, x1 = rows["cross", net]
+        label_on(top, net, (x0, y - 0.1, x1, y + 0.1), metal3)
+    for side, net in ((-1, "outn"), (1, "outp")):
+        x, y = rows["probe", side]
+        label_on(top, net, (x - 0.1, y - 0.1, x + 0.1, y + 0.1), metal3)
+    x = clk_pads[1][0]
+    label_on(top, "CLK", (x - 0.1, y_pad + 0.3, x + 0.1, y_clk - 0.3), metal3)
+    (kind, x_out), = points["OUT"]
+    label_on(top, "OUT", (x_out - 0.08, y_2, x_out + 0.08, y_1), metal1)
+    return top
+
+
 def picture(layout, cell, path):
     view = pya.LayoutView()
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -324,7 +751,8 @@ def picture(layout, cell, path):
     view.save_image(path, 800, 600)
 
 
-CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower}
+CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower,
+         "comparator": draw_comparator}
 
 
 def main():
@@ -334,13 +762,7 @@ def main():
         layout = pya.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        if name in CELLS:
-            top = CELLS[name](layout)
-        else:
-            import importlib
-            import sys
-            sys.path.insert(0, os.path.join(ROOT, "layout"))
-            top = importlib.import_module(name).draw(layout)
+        top = CELLS[name](layout)
         layout.write(os.path.join(ROOT, f"build/gds/{name}.gds"))
         picture(layout, top, os.path.join(ROOT, f"doc/layout_{name}.png"))
         print(f"drew {name}")
