@@ -238,3 +238,11 @@ Shield beside the comparator's output lines
     0.5 fF to each output and 0.13 fF between them, and every corner then
     made 12 wrong decisions. The outputs now run in Metal4, shielded only
     where they cross the input lanes.
+
+DRC rules met while drawing the compact comparator
+    An ntap1 with l = 0.5 um draws its buried layer 0.98 um wide (NBL.a);
+    0.6 um passes. Isolated via stacks needed a 0.4 um Metal2 square (M2.d),
+    and a Via3 landing alone on a stack a 0.4 um Metal3 square (M3.d). Gate
+    wires narrower than their pads left Metal1 notches (M1.b). Metal3 lines
+    at 0.4 um pitch broke M3.b, a plate 0.17 um from a Via3 pad did too, and
+    a 0.215 um gap along 1 um of wide Metal3 broke M3.e (0.24 um).

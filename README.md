@@ -66,7 +66,7 @@ offset and hysteresis, which its output wiring sets to within a few hundredths o
 listed in signoff/pending. Each such error moves a code by one at most, and the whole column's rows
 are met with the drawn comparator.
 
-Each `signoff run` is that configuration's run in the second clean clone of 2026-12-21, as CI runs it. The
+Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it. The
 codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
 after reset; the noise bench prints each term in mV at N1 (at tt: shot noise 0.73, follower pair 0.71, quantization 0.60, comparator 0.47, ramp 0.47, kT/C 0.36,
 ISFET flicker 0.14, in all 1.41 mV). The integration and
@@ -105,12 +105,12 @@ help`). It simulates the benches at the corners of the specification and holds e
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-Two runs of .ci/run in a clean clone with an empty HOME took 31 and 30 minutes on 8 cores (1,841 s and
-1,786 s), against an aim of 30 minutes. Every configuration in signoff/ starts at once; the four drawn
+Three runs of .ci/run in a clean clone with an empty HOME took 31, 30 and 31 minutes on 8 cores (1,841 s,
+1,786 s and 1,853 s), against an aim of 30 minutes. Every configuration in signoff/ starts at once; the four drawn
 cells' runs end within two minutes, and the models configuration sets the time. Its longest run is the
-power bench, 27 minutes on one core for the 1,666 transistors of the synthesised logic over one
-conversion, while the three column runs take 20 to 22 minutes each beside it. The aim is met only
-just, and the power bench is what sets it.
+power bench, 27 to 28 minutes on one core for the 1,666 transistors of the synthesised logic over one
+conversion, while the three column runs take 20 to 22 minutes each beside it. The aim is missed by
+about a minute in two of the three runs, and the power bench is what sets it.
 
 ## Design
 
