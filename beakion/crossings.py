@@ -16,7 +16,6 @@ SHOWN = {
 }
 
 
-
 def figures(folder, bench, corner):
     """The shown figures of one run, from the 'name = number' lines of its deck's and post script's logs."""
     run = Path(folder, f"{bench}@{corner}", "spec", bench, corner)

@@ -76,8 +76,8 @@ if code_675 <= 245
   end
 end
 let lsb_mv = lsb * 1000
-let ph_acid_limit = 7 - (245 - code_700) / ((code_675 - code_700) / 0.25)
-let ph_base_limit = 7 + (code_700 - 10) / ((code_700 - code_725) / 0.25)
+let ph_acid_limit = 7 - (245 - code_700) / (step_acid / 0.25)
+let ph_base_limit = 7 + (code_700 - 10) / (step_base / 0.25)
 let dv1_mv = (vdd_700 - n1_700) * 1000
 let fg_release_mv = (fg_released - fg_reset) * 1000
 let col_offset_mv = (col_700 - vrst_700) * 1000
