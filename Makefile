@@ -27,19 +27,21 @@ test-python:
 	python3 -m pytest -q tests
 
 # Every configuration starts at once, so that the short ones fill the cores that the long column
-# and power benches leave idle. Each run's report is printed whole when it ends.
+# and power benches leave idle, and the README's typical run goes beside them. Each run's report is
+# printed whole when it ends.
 signoff: cosim synth layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUNS)) $(RUNS)
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUNS) typical) $(RUNS) typical
 
 run-%:
 	signoff run signoff/$*.toml
 
 # The whole column at typical: the three codes, then the sensitivity at N1
-typical: cosim
-	signoff sim signoff/beakion.toml column --corner $(TYPICAL)
-	signoff sim signoff/beakion.toml sense --corner $(TYPICAL) --samples 0
+# (own folders, because signoff run empties build/signoff/beakion while it runs beside this)
+typical: cosim layout
+	signoff sim signoff/beakion.toml column --corner $(TYPICAL) --out build/typical/column
+	signoff sim signoff/beakion.toml sense --corner $(TYPICAL) --samples 0 --out build/typical/sense
 
 test-logic: $(LOGIC)/column_ctrl_tb.vvp
 	cd $(LOGIC) && vvp -n column_ctrl_tb.vvp
@@ -87,9 +89,14 @@ window-yield: layout
 # Outside CI: the model's transfer curve at the three corners (doc/model_transfer.csv), the error
 # budget in pH (doc/budget.csv, needs make window-yield first for the gain spread), and the
 # datasheet's plots from both
-.PHONY: transfer budget plots
+.PHONY: transfer hold-record budget plots
 transfer: cosim layout
 	python3 model/transfer.py --out build/model_transfer
+
+# Outside CI: the model's codes for 10 ms after an FG reset at the three corners, at constant pH
+# and after a 0.25 pH step of each sign, with the FG leak from the model bench (doc/model_hold.csv)
+hold-record: cosim layout
+	python3 model/hold_record.py --out build/model_hold
 
 budget: layout
 	python3 model/budget.py --out build/budget --csv doc/budget.csv

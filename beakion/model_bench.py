@@ -163,12 +163,11 @@ def close_step(time, n0, n1, edge, before, after, c0, c_hold):
 # Block runs
 # Each takes a Run under the corner's header and returns SI values.
 
-def pixel_parameters(run, vdd, kelvin):
-    """Reset current and slope factor of the pixel, reset through MN2 and read at pH 7.0, 6.75 and 7.25.
+def pixel_front(vdd):
+    """Bias, pixel with replica and the integrator in precharge, with the pixel's current through Vcolumn.
 
-    The floating gate carries the electrolyte with its passivation set for the design coupling, so
-    the release step of MN2 lands on the same capacitance as in the column."""
-    front = f"""Vdd vdd 0 {vdd}
+    The deck using it drives rst_in."""
+    return f"""Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias iref vbn vcas vdd 0 bias
 Xpixel col_pixel plate sel rst vcas vrst vdd 0 pixel_replica
@@ -184,6 +183,14 @@ Xbuf_hrst hrst_b hrst_in vdd 0 sg13g2_buf_1
 Xbuf_smp smp_b smp_in vdd 0 sg13g2_buf_1
 Xbuf_sel sel sel_in vdd 0 sg13g2_buf_1
 Xbuf_rst rst rst_in vdd 0 sg13g2_buf_1"""
+
+
+def pixel_parameters(run, vdd, kelvin):
+    """Reset current and slope factor of the pixel, reset through MN2 and read at pH 7.0, 6.75 and 7.25.
+
+    The floating gate carries the electrolyte with its passivation set for the design coupling, so
+    the release step of MN2 lands on the same capacitance as in the column."""
+    front = pixel_front(vdd)
 
     # floating-gate capacitance with MN2 off, at the reset level
     floating_gate = run("pixel_cfg", f"""{front}
@@ -228,6 +235,35 @@ meas tran vrst_700 avg v(vrst) from=550n to=700n
         "col": figures["col_700"],
         "vrst": figures["vrst_700"],
     }
+
+
+def fg_leak_parameters(run, vdd, fg_release, spread=10e-3):
+    """Net current into the floating gate at its released level and its conductance back towards VRST.
+
+    FG is forced at the released level and spread either side of it, with MN2 off and COL at its
+    working level, and the current into FG is read on each flat part. The line through the three
+    gives the current at the released level and the conductance as minus its slope."""
+    offsets = (fg_release - spread, fg_release, fg_release + spread)
+    dwell = 1e-6
+    levels = staircase(offsets, 0, dwell)
+    measures = "\n".join(f"meas tran current_{k} avg i(vfg) from={(k + 0.5) * dwell:.4e} to={(k + 1) * dwell:.4e}"
+                         for k in range(len(offsets)))
+    # The leak is tens of aA to a few hundred fA, so gmin sits far below it. An abstol as low
+    # stopped the run with a time step too small on the forcing source's branch.
+    figures = run("fg_leak", f"""{pixel_front(vdd)}
+Vrst rst_in 0 0
+Efg fg_level 0 vrst 0 1
+Vfg plate fg_level PWL({levels})
+.options method=gear reltol=1e-5 gmin=1e-20 vntol=1e-9
+.control
+set num_threads=1
+save i(vfg)
+tran 1n {len(offsets) * dwell:.4e}
+{measures}
+.endc""", [f"current_{k}" for k in range(len(offsets))])
+    currents = [figures[f"current_{k}"] for k in range(len(offsets))]
+    slope, _ = line_fit(offsets, currents)
+    return {"fg_current": currents[1], "fg_conductance": -slope}
 
 
 def integration_capacitance(run, vdd, column_level, level):
@@ -462,6 +498,8 @@ def extract(run, vdd, temp_c):
     """Every model parameter at the corner of run's header, as a dict for model_parameters."""
     kelvin = temp_c + KELVIN_OFFSET
     pixel = pixel_parameters(run, vdd, kelvin)
+    leak = fg_leak_parameters(run, vdd, pixel["fg_release"])
+    leak["c_fg_total"] = pixel["c_fg"] / (1 - COUPLING)
     ramp = ramp_parameters(run, vdd)
     # Probed halfway down the swing at pH 7.0, estimated with about 100 fF on the node, because
     # the junctions on N0 and N1 make the capacitance depend a little on the level.
@@ -471,7 +509,7 @@ def extract(run, vdd, temp_c):
     follower = follower_parameters(run, vdd, low_input - 0.05, vdd)
     levels = [ramp["ramp_start"] - ramp["ramp_slope"] * code * CYCLE for code in CODE_LEVELS]
     comparator = comparator_parameters(run, vdd, levels)
-    return {"vdd": vdd, "temp_c": temp_c, **pixel, **integration, **steps, **ramp, **follower, **comparator}
+    return {"vdd": vdd, "temp_c": temp_c, **pixel, **leak, **integration, **steps, **ramp, **follower, **comparator}
 
 
 def model_parameters(figures):
@@ -484,7 +522,8 @@ def model_parameters(figures):
         "RAMP_SLOPE": figures["ramp_slope"], "CMP_OFFSET": figures["cmp_offset"], "CMP_DELAY": figures["cmp_delay"],
         "CMP_LEVEL": figures["cmp_level"], "CMP_DELAY_SLOPE": figures["cmp_delay_slope"], "CLK_PERIOD": CYCLE,
         "P0_STEP": figures["p0_step"], "P1_STEP": figures["p1_step"], "S0_CLOSE_STEP": figures["s0_close_step"],
-        "S0_OPEN_STEP": figures["s0_open_step"],
+        "S0_OPEN_STEP": figures["s0_open_step"], "FG_CURRENT": figures["fg_current"],
+        "FG_CONDUCTANCE": figures["fg_conductance"], "C_FG": figures["c_fg_total"],
     }
 
 
@@ -514,6 +553,8 @@ PRINTED = [
     ("cmp_delay_ns", "cmp_delay", 1e9), ("cmp_overdrive_mv", "cmp_overdrive", 1e3), ("cmp_level_v", "cmp_level", 1),
     ("cmp_delay_slope_ns_per_v", "cmp_delay_slope", 1e9), ("p0_step_mv", "p0_step", 1e3),
     ("p1_step_mv", "p1_step", 1e3), ("s0_close_step_mv", "s0_close_step", 1e3), ("s0_open_step_mv", "s0_open_step", 1e3),
+    ("fg_current_fa", "fg_current", 1e15), ("fg_conductance_ps", "fg_conductance", 1e12),
+    ("c_fg_total_ff", "c_fg_total", 1e15),
 ]
 
 

@@ -2,8 +2,8 @@
 
 A reading is one conversion less the flow's baseline, the mean of the 16 conversions that follow the
 discarded first one after an FG reset. Random terms come from the noise bench, the FG's capacitance,
-coupling and reset step from the sense bench, its leak from the droop bench, and the gain spread
-from a mismatch run of the sense bench."""
+coupling and reset step from the sense bench, its drift and decay from the hold bench, and the gain
+spread from a mismatch run of the sense bench."""
 import argparse
 import csv
 import math
@@ -21,7 +21,8 @@ CONFIG = "signoff/beakion.toml"
 
 FRAME = 1.6e-6
 BASELINE = 16
-DROOP_SPAN = 20.8e-6
+HOLD_STEP_PH = 0.25
+LONGEST_HOLD = 10.0
 NERNST_27C = 0.046
 KELVIN_OFFSET = 273.15
 
@@ -36,7 +37,7 @@ NOISE_TERMS = {
     "quantization_mv": "quantization",
 }
 SENSE_FIGURES = ["sens_mv_per_ph", "cfg_ff", "coupling", "fg_release_mv"]
-DROOP_FIGURES = ["droop_signed_mv"]
+HOLD_FIGURES = ["drift_mv_per_ms", "decay_ms"]
 
 
 def corner_kelvin(corner):
@@ -61,9 +62,9 @@ def fg_capacitance(cfg_own, coupling):
     return cfg_own / (1 - coupling)
 
 
-def droop_ph(droop_rate, elapsed, fg_per_ph):
-    """pH error of an FG that falls at droop_rate (mV/s) for elapsed seconds."""
-    return droop_rate * elapsed / fg_per_ph
+def drift_ph(drift_rate, elapsed, fg_per_ph):
+    """pH error of an FG that drifts at drift_rate (mV/s) for elapsed seconds, with its sign."""
+    return drift_rate * elapsed / fg_per_ph
 
 
 def baseline_middle():
@@ -71,16 +72,33 @@ def baseline_middle():
     return FRAME * (1 + BASELINE / 2)
 
 
-def valid_time(droop_rate, limit_ph, fg_per_ph):
-    """Time after the release at which droop since the baseline reaches limit_ph; infinite for no droop."""
-    if limit_ph <= 0:
-        raise measure.MeasureError(f"limit {limit_ph} pH is not positive")
-    if droop_rate == 0:
+def hold_error(elapsed, drift_rate, decay, step):
+    """Worst move of a reading (mV on the FG) elapsed seconds after a step of step mV.
+
+    The drift moves both signs alike and the decay shrinks the step, so for one sign the two add.
+    A negative decay time is a step that grows, and an infinite one no decay at all."""
+    decayed = 0.0 if math.isinf(decay) else abs(1 - math.exp(-elapsed / decay))
+    return abs(drift_rate) * elapsed + abs(step) * decayed
+
+
+def valid_time(drift_rate, decay, limit_mv, step_mv):
+    """Time after the release at which a reading of a step made just after the baseline has moved by limit_mv.
+
+    Infinite when it stays within limit_mv for LONGEST_HOLD seconds."""
+    if limit_mv <= 0 or step_mv <= 0:
+        raise measure.MeasureError(f"limit {limit_mv} mV and step {step_mv} mV must both be positive")
+    if decay == 0 or math.isnan(decay) or math.isnan(drift_rate):
+        raise measure.MeasureError(f"no hold time from a drift of {drift_rate} mV/s and a decay of {decay} s")
+    if hold_error(LONGEST_HOLD, drift_rate, decay, step_mv) < limit_mv:
         return math.inf
-    return baseline_middle() + limit_ph * fg_per_ph / abs(droop_rate)
+    low, high = 0.0, LONGEST_HOLD
+    while high - low > 1e-9:
+        middle = (low + high) / 2
+        low, high = (middle, high) if hold_error(middle, drift_rate, decay, step_mv) < limit_mv else (low, middle)
+    return baseline_middle() + (low + high) / 2
 
 
-def corner_budget(corner, noise, sense, droop, spread):
+def corner_budget(corner, noise, sense, hold, spread):
     """Every term of one reading's error at a corner, in pH."""
     kelvin = corner_kelvin(corner)
     sensitivity = sense["sens_mv_per_ph"]
@@ -91,8 +109,9 @@ def corner_budget(corner, noise, sense, droop, spread):
     random = {name.replace("_mv", "_ph"): noise[name] / sensitivity for name in NOISE_TERMS}
     reading = measure.quadrature(random.values())
 
-    droop_rate = droop["droop_signed_mv"] / DROOP_SPAN
-    valid = valid_time(droop_rate, reading, fg_per_ph)
+    drift_rate = hold["drift_mv_per_ms"] * 1e3
+    decay = hold["decay_ms"] * 1e-3
+    valid = valid_time(drift_rate, decay, reading * fg_per_ph, HOLD_STEP_PH * fg_per_ph)
 
     # the sense bench prints cfg_ff in farads
     c_fg = fg_capacitance(sense["cfg_ff"], sense["coupling"])
@@ -108,8 +127,9 @@ def corner_budget(corner, noise, sense, droop, spread):
         **random,
         "reading_ph_rms": reading,
         "gain_spread_per_ph": spread,
-        "droop_mv_per_ms": droop_rate * 1e-3,
-        "droop_ph_per_ms": droop_ph(droop_rate, 1e-3, fg_per_ph),
+        "drift_mv_per_ms": drift_rate * 1e-3,
+        "drift_ph_per_ms": drift_ph(drift_rate, 1e-3, fg_per_ph),
+        "decay_ms": decay * 1e3,
         "valid_reading_us": valid * 1e6,
         "c_fg_ff": c_fg * 1e15,
         **offsets,
@@ -161,8 +181,8 @@ def main():
     for corner in arguments.corners:
         noise = bench_figures("noise", corner, arguments.out, list(NOISE_TERMS))
         sense = bench_figures("sense", corner, arguments.out, SENSE_FIGURES)
-        droop = bench_figures("droop", corner, arguments.out, DROOP_FIGURES)
-        row = corner_budget(corner, noise, sense, droop, spread)
+        hold = bench_figures("hold", corner, arguments.out, HOLD_FIGURES)
+        row = corner_budget(corner, noise, sense, hold, spread)
         rows.append(row)
         for key, value in row.items():
             print(f"{corner} {key} = {value:.4g}" if isinstance(value, float) else f"{corner} {key} = {value}")

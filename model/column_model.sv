@@ -13,7 +13,7 @@
 // ramp and comparator schematic), and CMP_DELAY is its slowest decision.
 // The switch steps are the model bench's switch_steps run at tt (integrator
 // extracted), taken from VDD for P0 and P1 because the model clamps N0 and
-// N1 there while they are on.
+// N1 there while they are on. The floating gate's leak is off by default.
 module column_analog #(
 `include "column_parameters.svh"
 ) (
@@ -92,12 +92,27 @@ module column_analog #(
     else expected_code = $rtoi($floor(counts)) + 1;
   endfunction
 
+  // Floating-gate leak
+  // C_FG dv/dt = FG_CURRENT - FG_CONDUCTANCE v, with v the gate's level against its
+  // released one (the pH shift plus what leaked since the release). The pH holds
+  // between two events, so the leaked part relaxes exponentially towards
+  // FG_CURRENT / FG_CONDUCTANCE - shift, or ramps where there is no conductance.
+  function automatic real leaked_after(input real leaked, input real shift, input real elapsed);
+    real rate, settled;
+    if (FG_CONDUCTANCE != 0.0) begin
+      rate    = FG_CONDUCTANCE / C_FG;
+      settled = FG_CURRENT / FG_CONDUCTANCE - shift;
+      leaked_after = settled + (leaked - settled) * $exp(-rate * elapsed);
+    end else leaked_after = leaked + FG_CURRENT * elapsed / C_FG;
+  endfunction
+
   // Node state and the switch settings in force since t_last
   real  n0_node = VDD, n1_node = VDD, ramp_node = VDD;
   real  current = I_RESET;
   real  t_last = 0.0;
+  real  shift = 0.0, leaked = 0.0;
   logic precharging = 1'b0, sharing = 1'b0, holding_reset = 1'b0;
-  logic ramp_reset = 1'b1, ramp_running = 1'b0;
+  logic ramp_reset = 1'b1, ramp_running = 1'b0, fg_resetting = 1'b1;
 
   task automatic advance();
     real now, elapsed;
@@ -117,6 +132,13 @@ module column_analog #(
 
       if (ramp_reset) ramp_node = VDD;
       else if (ramp_running) ramp_node = floor_at_zero(ramp_node - RAMP_SLOPE * elapsed);
+
+      // The pixel current is held over each interval and follows the leak at its end,
+      // which is exact enough because the gate moves microvolts in a conversion.
+      if (!fg_resetting) begin
+        leaked  = leaked_after(leaked, shift, elapsed);
+        current = pixel_current(shift + leaked);
+      end
     end
   endtask
 
@@ -170,7 +192,10 @@ module column_analog #(
     ramp_reset   = rrst_b === 1'b0;
     ramp_running = ramp_en === 1'b1;
 
-    current = pixel_current((rst === 1'b1) ? 0.0 : fg_shift(ph, fg_offset));
+    fg_resetting = rst === 1'b1;
+    shift = fg_resetting ? 0.0 : fg_shift(ph, fg_offset);
+    if (fg_resetting) leaked = 0.0;
+    current = pixel_current(shift + leaked);
     refresh_outputs();
   end
 

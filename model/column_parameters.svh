@@ -23,4 +23,10 @@
     parameter real P0_STEP         = 20.0e-3,
     parameter real P1_STEP         = 26.2e-3,
     parameter real S0_CLOSE_STEP   = -3.47e-3,
-    parameter real S0_OPEN_STEP    = 6.42e-3
+    parameter real S0_OPEN_STEP    = 6.42e-3,
+    // floating gate between resets: net current into it at its released level, the
+    // conductance that pulls it back (mostly the off reset switch), and its total
+    // capacitance; fitted by the model bench, no leak by default
+    parameter real FG_CURRENT      = 0.0,
+    parameter real FG_CONDUCTANCE  = 0.0,
+    parameter real C_FG            = 84.0e-15

@@ -21,27 +21,52 @@ def test_fg_capacitance_from_coupling():
         budget.fg_capacitance(0.0, 0.25)
 
 
-def test_valid_time_adds_baseline_middle_and_ignores_droop_sign():
-    # 0.01 pH at 10 mV/pH is 0.1 mV, reached in 1 ms at 100 mV/s
+def test_valid_time_from_drift_alone_ignores_its_sign():
+    # 0.1 mV is reached in 1 ms at 100 mV/s; the baseline's middle is 9 conversions after the release
     expected = 1e-3 + 1.6e-6 * 9
-    assert budget.valid_time(100.0, 0.01, 10.0) == pytest.approx(expected)
-    assert budget.valid_time(-100.0, 0.01, 10.0) == pytest.approx(expected)
-    assert budget.valid_time(200.0, 0.01, 10.0) == pytest.approx(0.5e-3 + 1.6e-6 * 9)
-    assert budget.valid_time(0.0, 0.01, 10.0) == math.inf
+    assert budget.valid_time(100.0, math.inf, 0.1, 3.5) == pytest.approx(expected, rel=1e-6)
+    assert budget.valid_time(-100.0, math.inf, 0.1, 3.5) == pytest.approx(expected, rel=1e-6)
+    assert budget.valid_time(200.0, math.inf, 0.1, 3.5) == pytest.approx(0.5e-3 + 1.6e-6 * 9, rel=1e-6)
+    assert budget.valid_time(0.0, math.inf, 0.1, 3.5) == math.inf
 
 
-def test_droop_sign_is_kept():
-    assert budget.droop_ph(100.0, 1e-3, 10.0) == pytest.approx(0.01)
-    assert budget.droop_ph(-100.0, 1e-3, 10.0) == pytest.approx(-0.01)
+def test_valid_time_from_decay_alone():
+    # a 3.5 mV step loses 0.1 mV after -tau ln(1 - 0.1 / 3.5)
+    tau = 20e-3
+    expected = -tau * math.log(1 - 0.1 / 3.5) + 1.6e-6 * 9
+    assert budget.valid_time(0.0, tau, 0.1, 3.5) == pytest.approx(expected, rel=1e-6)
+    assert budget.valid_time(0.0, tau / 2, 0.1, 3.5) == pytest.approx((expected - 1.6e-6 * 9) / 2 + 1.6e-6 * 9, rel=1e-6)
+    # a step that grows with the same time constant gets there a little sooner
+    assert budget.valid_time(0.0, -tau, 0.1, 3.5) < expected
+
+
+def test_valid_time_adds_drift_and_decay():
+    alone = min(budget.valid_time(100.0, math.inf, 0.1, 3.5), budget.valid_time(0.0, 20e-3, 0.1, 3.5))
+    both = budget.valid_time(100.0, 20e-3, 0.1, 3.5)
+    assert both < alone
+    elapsed = both - 1.6e-6 * 9
+    assert budget.hold_error(elapsed, 100.0, 20e-3, 3.5) == pytest.approx(0.1, rel=1e-5)
+
+
+def test_valid_time_rejects_bad_inputs():
+    for arguments in [(100.0, 20e-3, 0.0, 3.5), (100.0, 20e-3, 0.1, -3.5), (100.0, 0.0, 0.1, 3.5),
+                      (math.nan, 20e-3, 0.1, 3.5)]:
+        with pytest.raises(MeasureError):
+            budget.valid_time(*arguments)
+
+
+def test_drift_sign_is_kept():
+    assert budget.drift_ph(100.0, 1e-3, 10.0) == pytest.approx(0.01)
+    assert budget.drift_ph(-100.0, 1e-3, 10.0) == pytest.approx(-0.01)
 
 
 def test_corner_budget_known_terms():
-    droop = {"droop_signed_mv": 0.0208}  # 1 mV/ms
-    row = budget.corner_budget("tt_1p20V_27C", NOISE, SENSE, droop, 0.05)
+    hold = {"drift_mv_per_ms": 1.0, "decay_ms": math.inf}
+    row = budget.corner_budget("tt_1p20V_27C", NOISE, SENSE, hold, 0.05)
     assert row["reading_ph_rms"] == pytest.approx(0.005)
     assert row["ktc_ph"] == pytest.approx(0.003)
     assert row["fg_mv_per_ph"] == pytest.approx(11.5)
-    assert row["droop_mv_per_ms"] == pytest.approx(1.0)
+    assert row["drift_mv_per_ms"] == pytest.approx(1.0)
     assert row["fg_reset_step"] == pytest.approx(2.0 / 11.5)
     assert row["c_fg_ff"] == pytest.approx(80.0)
     # kT/C on 80 fF at 300.15 K is 0.2276 mV, and one pH is 11.5 mV on the FG, 0.92 fC on 80 fF
@@ -49,19 +74,19 @@ def test_corner_budget_known_terms():
     assert row["charge_per_ph_fc"] == pytest.approx(0.92)
     assert row["gain_spread_per_ph"] == 0.05
     # 0.005 pH is 0.0575 mV on the FG, 57.5 us at 1 mV/ms
-    assert row["valid_reading_us"] == pytest.approx(57.5 + 14.4)
+    assert row["valid_reading_us"] == pytest.approx(57.5 + 14.4, rel=1e-5)
 
 
 def test_corner_budget_rejects_bad_inputs():
-    droop = {"droop_signed_mv": 0.01}
+    hold = {"drift_mv_per_ms": 0.5, "decay_ms": 20.0}
     with pytest.raises(MeasureError):
-        budget.corner_budget("tt_1p20V_27C", NOISE, {**SENSE, "sens_mv_per_ph": -100.0}, droop, 0.05)
+        budget.corner_budget("tt_1p20V_27C", NOISE, {**SENSE, "sens_mv_per_ph": -100.0}, hold, 0.05)
     with pytest.raises(MeasureError):
-        budget.corner_budget("tt_1p20V_27C", NOISE, {**SENSE, "coupling": 1.3}, droop, 0.05)
+        budget.corner_budget("tt_1p20V_27C", NOISE, {**SENSE, "coupling": 1.3}, hold, 0.05)
     with pytest.raises(MeasureError):
-        budget.corner_budget("typical", NOISE, SENSE, droop, 0.05)
+        budget.corner_budget("typical", NOISE, SENSE, hold, 0.05)
     with pytest.raises(KeyError):
-        budget.corner_budget("tt_1p20V_27C", {"ktc_mv": 0.3}, SENSE, droop, 0.05)
+        budget.corner_budget("tt_1p20V_27C", {"ktc_mv": 0.3}, SENSE, hold, 0.05)
 
 
 def test_read_spread(tmp_path):

@@ -122,7 +122,7 @@ def test_printed_parameters_read_back_in_si():
                "ramp_start": 1.2046, "ramp_start_node": 1.2033, "ramp_slope": 4.0e5, "cmp_offset": 0.2e-3,
                "cmp_delay": 0.8e-9, "cmp_level": 0.71, "cmp_delay_slope": 0.7e-9, "cmp_offsets": [0.2e-3] * 3,
                "cmp_overdrive": 0.6e-3, "p0_step": 20.0e-3, "p1_step": 26.2e-3, "s0_close_step": -3.5e-3,
-               "s0_open_step": 6.4e-3}
+               "s0_open_step": 6.4e-3, "fg_current": -12e-15, "fg_conductance": 4e-15, "c_fg_total": 84e-15}
     text = "\n".join(model_bench.parameter_lines(figures) + ["vdd = 1.2", "temp_c = 27"])
     back = model_bench.model_parameters(model_bench.figures_from_lines(text))
     wanted = model_bench.model_parameters(figures)
@@ -132,6 +132,37 @@ def test_printed_parameters_read_back_in_si():
     assert back["C0"] + back["C_HOLD"] == pytest.approx(116e-15)
     assert back["RAMP_SLOPE"] > 0
     assert back["S0_CLOSE_STEP"] == pytest.approx(-3.5e-3)
+    assert back["FG_CURRENT"] == pytest.approx(-12e-15) and back["FG_CONDUCTANCE"] == pytest.approx(4e-15)
+
+
+# FG leak: the current into FG falls by the conductance for each volt above the released level
+def leak_run(current, conductance, release):
+    def run(name, body, names):
+        assert name == "fg_leak" and "Vrst rst_in 0 0" in body
+        levels = [float(word) for word in body.split("Vfg plate fg_level PWL(")[1].split(")")[0].split()[1::2]]
+        held = sorted(set(levels), key=levels.index)
+        return {f"current_{k}": current - conductance * (level - release) for k, level in enumerate(held)}
+    return run
+
+
+@pytest.mark.parametrize("current, conductance", [(-30e-15, 4e-15), (12e-15, 200e-12), (-5e-15, 0.0)])
+def test_fg_leak_current_and_conductance(current, conductance):
+    leak = model_bench.fg_leak_parameters(leak_run(current, conductance, -1.5e-3), 1.2, -1.5e-3)
+    assert leak["fg_current"] == pytest.approx(current, rel=1e-6, abs=1e-21)
+    assert leak["fg_conductance"] == pytest.approx(conductance, rel=1e-6, abs=1e-21)
+
+
+def test_fg_leak_conductance_sign():
+    # a current that rises with the level is a negative conductance, kept as measured
+    leak = model_bench.fg_leak_parameters(leak_run(0.0, -2e-12, 0.0), 1.2, 0.0)
+    assert leak["fg_conductance"] == pytest.approx(-2e-12)
+
+
+def test_fg_leak_needs_every_level():
+    def run(name, body, names):
+        return {"current_0": 1e-15, "current_1": 2e-15}
+    with pytest.raises(KeyError):
+        model_bench.fg_leak_parameters(run, 1.2, 0.0)
 
 
 # Switch steps
