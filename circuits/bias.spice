@@ -41,6 +41,4 @@ XMPs1 I_REP pg pr1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMPr2 pr2 pg VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPs2 I_REP pg pr2 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-Cwire_VBN VBN VSS 15f  ; wire load estimate
-Cwire_I_REP I_REP VSS 8f  ; wire load estimate
 .ends

@@ -737,6 +737,122 @@ def draw_comparator(layout):
     return top
 
 
+# PMOS mirror units left to right, input (d) and output (r): the three output units sit at
+# columns 3, 6 and 9, so both groups have their centroid on the middle column
+BIAS_UNITS = "dddrddrddrddd"
+BIAS_PITCH = 5.4
+
+
+def draw_bias(layout):
+    top = layout.create_cell("bias")
+
+    def device(kind, w, l):
+        return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": 1})
+
+    # NMOS row, left to right: MNtie and MNref mirrored, then MNp1 and MNp2
+    # Strips from the left: VBN, IREF | IREF, VSS | VSS, np | np, pg
+    x_tie = 19.0
+    x_ref = x_tie + 1.68 + 0.5 + 8.68
+    x_p1 = x_ref + 0.5
+    x_p2 = x_p1 + 14.68 + 0.5
+    place(top, "nmos", {"w": "1u", "l": "1u", "ng": 1}, x_tie + 1.68, 0, mirror=True)
+    place(top, "nmos", {"w": "8u", "l": "8u", "ng": 1}, x_ref, 0, mirror=True)
+    place(top, "nmos", {"w": "2u", "l": "14u", "ng": 1}, x_p1, 0)
+    place(top, "nmos", {"w": "8u", "l": "2u", "ng": 1}, x_p2, 0)
+
+    # VBN: gate pads of MNref, MNp1 and MNp2 down to a line under the row, and MNtie's drain
+    pads = [gate_below(top, x_ref - 8.34, x_ref - 0.34), gate_below(top, x_p1 + 0.34, x_p1 + 14.34),
+            gate_below(top, x_p2 + 0.34, x_p2 + 2.34)]
+    for x0, y0, x1, y1 in pads:
+        box(top, METAL1, x0, -0.9, x1, y0)
+    vbn = (x_tie + 0.07, -0.9, pads[-1][2], -0.6)
+    box(top, METAL1, x_tie + 0.07, -0.9, x_tie + 0.23, 0.5)
+
+    # IREF: MNtie source to MNref drain
+    box(top, METAL1, x_tie + 1.45, 0.3, x_ref - 8.45, 0.7)
+    iref = (x_ref - 8.61, 2.0, x_ref - 8.45, 6.0)
+
+    # np: MNp1 drain to MNp2 source
+    box(top, METAL1, x_p1 + 14.45, 0.5, x_p2 + 0.23, 1.5)
+
+    # VSS rail over the row with its substrate tie, MNref and MNp1 sources up to it
+    vss = (x_tie, 8.6, x_p2 + 2.68, 9.4)
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{vss[2] - vss[0] - 0.4:.2f}u", "l": "0.5u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(vss[0] + 0.2, 8.75))))
+    box(top, METAL1, x_ref - 0.23, 0.0, x_p1 + 0.23, vss[1])
+
+    # MNtie gate: poly pad above its channel, up to VDD on Metal2
+    x_gate = x_tie + 0.84
+    box(top, POLY, x_gate - 0.5, 1.0, x_gate + 0.5, 1.6)
+    box(top, CONT, x_gate - 0.08, 1.27, x_gate + 0.08, 1.43)
+    box(top, METAL1, x_gate - 0.18, 1.17, x_gate + 0.18, 1.53)
+    via1(top, x_gate, 1.35)
+
+    # PMOS columns: the 1u/10u bottom device at VDD, its 4u/1u top device above, both gates on
+    # the left on a Metal2 line
+    long_pmos = device("pmos", "1u", "10u")
+    short_pmos = device("pmos", "4u", "1u")
+    y_long = 12.6
+    columns = []
+    for index, unit in enumerate(BIAS_UNITS):
+        x = index * BIAS_PITCH
+        lower = place_turned(top, long_pmos, x, y_long)
+        upper = place_turned(top, short_pmos, x, lower.top + 0.5)
+        x_pad = gate_beside(top, lower, lower.center().y, lower.bottom + 0.34, lower.top - 0.34, 0.45)
+        gate_beside(top, upper, upper.center().y, upper.bottom + 0.34, upper.top - 0.34, 0.45)
+        via1(top, x_pad, lower.center().y)
+        via1(top, x_pad, upper.center().y)
+        columns.append((unit, lower, upper, x_pad))
+
+        # unit node, bottom drain to top source
+        box(top, METAL1, lower.left, lower.top - 0.23, lower.right, upper.bottom + 0.23)
+        # source down to the VDD rail
+        box(top, METAL1, lower.left, 11.9, lower.right, lower.bottom + 0.23)
+
+    # pg: gate lines up to a Metal2 line over the top devices' drains, input drains on it
+    y_pg = columns[0][2].top - 0.15
+    for unit, lower, upper, x_pad in columns:
+        box(top, METAL2, x_pad - 0.1, lower.center().y, x_pad + 0.1, y_pg)
+        if unit == "d":
+            for x in (upper.left + 1.0, upper.left + 3.0):
+                via1(top, x, y_pg)
+    pg_line = (columns[0][3] - 0.15, y_pg - 0.15, columns[-1][2].right, y_pg + 0.15)
+    box(top, METAL2, *pg_line)
+
+    # pg from MNp2's drain: up the right strip, over both rails on Metal2, into the nearest gate line
+    x_drain = x_p2 + 2.53
+    via1(top, x_drain, 7.7)
+    unit, lower, upper, x_pad = min(columns, key=lambda column: abs(column[3] - x_drain))
+    y_jog = 12.25
+    box(top, METAL2, x_drain - 0.1, 7.7, x_drain + 0.1, y_jog + 0.1)
+    box(top, METAL2, min(x_drain, x_pad) - 0.1, y_jog - 0.1, max(x_drain, x_pad) + 0.1, y_jog + 0.1)
+    box(top, METAL2, x_pad - 0.1, y_jog - 0.1, x_pad + 0.1, lower.center().y)
+
+    # I_REP: output drains up to a rail over the array
+    outputs = [upper for unit, lower, upper, x_pad in columns if unit == "r"]
+    y_rep = outputs[0].top + 0.55
+    for upper in outputs:
+        box(top, METAL1, upper.left + 1.5, upper.top - 0.23, upper.left + 2.5, y_rep)
+    i_rep = (outputs[0].left, y_rep, outputs[-1].right, y_rep + 0.5)
+
+    # VDD rail with its n-well tie, and MNtie's gate line
+    vdd = (columns[0][3] - 0.3, 10.9, columns[-1][2].right + 0.3, 11.9)
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{vdd[2] - vdd[0] - 0.4:.2f}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(vdd[0] + 0.2, vdd[1]))))
+    box(top, METAL2, x_gate - 0.1, 1.35, x_gate + 0.1, 11.4)
+    via1(top, x_gate, 11.4)
+
+    # one n-well and one pSD over the array
+    left = columns[0][1].left - 0.3
+    right = columns[-1][2].right + 0.3
+    box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.31)
+    box(top, PSD, left, y_long - 0.18, right, columns[0][2].top + 0.3)
+
+    for name, shape in [("IREF", iref), ("VBN", vbn), ("I_REP", i_rep), ("VDD", vdd), ("VSS", vss)]:
+        port(top, name, *shape)
+    return top
+
+
 def picture(layout, cell, path):
     view = pya.LayoutView()
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -752,7 +868,7 @@ def picture(layout, cell, path):
 
 
 CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower,
-         "comparator": draw_comparator}
+         "comparator": draw_comparator, "bias": draw_bias}
 
 
 def main():
