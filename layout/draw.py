@@ -740,7 +740,7 @@ def draw_comparator(layout):
 # PMOS mirror units left to right, input (d) and output (r): the three output units sit at
 # columns 3, 6 and 9, so both groups have their centroid on the middle column
 BIAS_UNITS = "dddrddrddrddd"
-BIAS_PITCH = 5.4
+BIAS_PITCH = 2.9
 
 
 def draw_bias(layout):
@@ -751,7 +751,7 @@ def draw_bias(layout):
 
     # NMOS row, left to right: MNtie and MNref mirrored, then MNp1 and MNp2
     # Strips from the left: VBN, IREF | IREF, VSS | VSS, np | np, pg
-    x_tie = 19.0
+    x_tie = 3.0
     x_ref = x_tie + 1.68 + 0.5 + 8.68
     x_p1 = x_ref + 0.5
     x_p2 = x_p1 + 14.68 + 0.5
@@ -788,35 +788,40 @@ def draw_bias(layout):
     box(top, METAL1, x_gate - 0.18, 1.17, x_gate + 0.18, 1.53)
     via1(top, x_gate, 1.35)
 
-    # PMOS columns: the 1u/10u bottom device at VDD, its 4u/1u top device above, both gates on
-    # the left on a Metal2 line
+    # PMOS columns: the 1u/10u bottom device turned, its gate on the left, and the 4u/1u top device
+    # upright above it, its gate on top
     long_pmos = device("pmos", "1u", "10u")
-    short_pmos = device("pmos", "4u", "1u")
     y_long = 12.6
     columns = []
     for index, unit in enumerate(BIAS_UNITS):
         x = index * BIAS_PITCH
         lower = place_turned(top, long_pmos, x, y_long)
-        upper = place_turned(top, short_pmos, x, lower.top + 0.5)
         x_pad = gate_beside(top, lower, lower.center().y, lower.bottom + 0.34, lower.top - 0.34, 0.45)
-        gate_beside(top, upper, upper.center().y, upper.bottom + 0.34, upper.top - 0.34, 0.45)
         via1(top, x_pad, lower.center().y)
-        via1(top, x_pad, upper.center().y)
+        y_upper = lower.top + 0.5
+        place(top, "pmos", {"w": "4u", "l": "1u", "ng": 1}, x, y_upper)
+        upper = pya.DBox(x, y_upper, x + 1.68, y_upper + 4.0)
+        y_gate = upper.top + 0.37
+        box(top, POLY, x + 0.34, upper.top, x + 1.34, y_gate + 0.18)
+        box(top, CONT, x + 0.76, y_gate - 0.08, x + 0.92, y_gate + 0.08)
+        box(top, METAL1, x + 0.66, y_gate - 0.18, x + 1.02, y_gate + 0.18)
+        via1(top, x + 0.84, y_gate)
         columns.append((unit, lower, upper, x_pad))
 
         # unit node, bottom drain to top source
-        box(top, METAL1, lower.left, lower.top - 0.23, lower.right, upper.bottom + 0.23)
+        box(top, METAL1, x, lower.top - 0.23, x + 0.3, upper.bottom + 0.5)
         # source down to the VDD rail
         box(top, METAL1, lower.left, 11.9, lower.right, lower.bottom + 0.23)
+        # input units: drain to gate
+        if unit == "d":
+            box(top, METAL1, x + 1.45, upper.top - 0.5, x + 1.61, y_gate + 0.18)
+            box(top, METAL1, x + 0.66, y_gate - 0.18, x + 1.61, y_gate + 0.18)
 
-    # pg: gate lines up to a Metal2 line over the top devices' drains, input drains on it
-    y_pg = columns[0][2].top - 0.15
+    # pg: the bottom gates up to a Metal2 line over the top gates
+    y_pg = columns[0][2].top + 0.37
     for unit, lower, upper, x_pad in columns:
         box(top, METAL2, x_pad - 0.1, lower.center().y, x_pad + 0.1, y_pg)
-        if unit == "d":
-            for x in (upper.left + 1.0, upper.left + 3.0):
-                via1(top, x, y_pg)
-    pg_line = (columns[0][3] - 0.15, y_pg - 0.15, columns[-1][2].right, y_pg + 0.15)
+    pg_line = (columns[0][3] - 0.15, y_pg - 0.15, columns[-1][2].right - 0.5, y_pg + 0.15)
     box(top, METAL2, *pg_line)
 
     # pg from MNp2's drain: up the right strip, over both rails on Metal2, into the nearest gate line
@@ -830,9 +835,9 @@ def draw_bias(layout):
 
     # I_REP: output drains up to a rail over the array
     outputs = [upper for unit, lower, upper, x_pad in columns if unit == "r"]
-    y_rep = outputs[0].top + 0.55
+    y_rep = outputs[0].top + 1.0
     for upper in outputs:
-        box(top, METAL1, upper.left + 1.5, upper.top - 0.23, upper.left + 2.5, y_rep)
+        box(top, METAL1, upper.left + 1.45, upper.top - 0.5, upper.left + 1.61, y_rep)
     i_rep = (outputs[0].left, y_rep, outputs[-1].right, y_rep + 0.5)
 
     # VDD rail with its n-well tie, and MNtie's gate line
@@ -845,8 +850,8 @@ def draw_bias(layout):
     # one n-well and one pSD over the array
     left = columns[0][1].left - 0.3
     right = columns[-1][2].right + 0.3
-    box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.31)
-    box(top, PSD, left, y_long - 0.18, right, columns[0][2].top + 0.3)
+    box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.9)
+    box(top, PSD, left, y_long - 0.18, right, columns[0][2].top + 0.65)
 
     for name, shape in [("IREF", iref), ("VBN", vbn), ("I_REP", i_rep), ("VDD", vdd), ("VSS", vss)]:
         port(top, name, *shape)
