@@ -365,3 +365,11 @@ Flow broke under make -j
     inherited the job server and ran its steps in parallel, so the floorplan
     step found no rule for its SDC and the flow stopped at once. The flow
     script now starts ORFS without the outer make's MAKEFLAGS.
+
+Bias mirror twice the area it needed
+    The first bias layout (DRC-clean and matched in LVS) turned the 4u/1u
+    top device of each PMOS unit like the 1u/10u one below it, so the 4 um
+    device set a column pitch of 5.4 um and the cell took 1,920 um2 for
+    13 columns. The top devices now stand upright over the long ones with
+    their gate contacts on top, the pitch is 2.9 um and the cell 1,139 um2.
+    I_REP over IREF was the same in both to four digits at tt.

@@ -746,11 +746,8 @@ BIAS_PITCH = 2.9
 def draw_bias(layout):
     top = layout.create_cell("bias")
 
-    def device(kind, w, l):
-        return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": 1})
-
-    # NMOS row, left to right: MNtie and MNref mirrored, then MNp1 and MNp2
-    # Strips from the left: VBN, IREF | IREF, VSS | VSS, np | np, pg
+    # NMOS row, left to right: MNtie and MNref mirrored, then MNp1 and MNp2, so that the strips
+    # from the left are VBN and IREF, IREF and VSS, VSS and np, np and pg
     x_tie = 3.0
     x_ref = x_tie + 1.68 + 0.5 + 8.68
     x_p1 = x_ref + 0.5
@@ -781,7 +778,8 @@ def draw_bias(layout):
     top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(vss[0] + 0.2, 8.75))))
     box(top, METAL1, x_ref - 0.23, 0.0, x_p1 + 0.23, vss[1])
 
-    # MNtie gate: poly pad above its channel, up to VDD on Metal2
+    # MNtie gate on VDD
+    # Its pad goes above the channel, because the VBN line runs under the row.
     x_gate = x_tie + 0.84
     box(top, POLY, x_gate - 0.5, 1.0, x_gate + 0.5, 1.6)
     box(top, CONT, x_gate - 0.08, 1.27, x_gate + 0.08, 1.43)
@@ -790,7 +788,7 @@ def draw_bias(layout):
 
     # PMOS columns: the 1u/10u bottom device turned, its gate on the left, and the 4u/1u top device
     # upright above it, its gate on top
-    long_pmos = device("pmos", "1u", "10u")
+    long_pmos = layout.create_cell("pmos", "SG13_dev", {"w": "1u", "l": "10u", "ng": 1})
     y_long = 12.6
     columns = []
     for index, unit in enumerate(BIAS_UNITS):
@@ -848,6 +846,7 @@ def draw_bias(layout):
     via1(top, x_gate, 11.4)
 
     # one n-well and one pSD over the array
+    # The PCells' own pSD shapes leave gaps between the two devices of a column.
     left = columns[0][1].left - 0.3
     right = columns[-1][2].right + 0.3
     box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.9)

@@ -24,12 +24,13 @@ The datasheet (doc/datasheet.rst) is written for a designer who integrates the c
 timing, results per corner with schematic and extracted figures side by side, the error budget in pH,
 the input range and the passivation that the pixel needs.
 
-The pixel with its replica, the integration node, the follower and the comparator are drawn
-(layout/draw.py), and every bench of the models configuration simulates their extracted netlists
-(capacitance only). The bias mirror and the ramp generator are not drawn yet and are simulated from
-their schematics. In the tables, "extracted" means that the drawn cells in that bench come from their
-extraction while the bias mirror and the ramp generator come from their schematics; signoff's own
-report calls such a row "met on the schematic", because not every cell in it is drawn. Each figure
+The pixel with its replica, the integration node, the follower, the comparator and the bias mirror
+are drawn (layout/draw.py), and every bench of the models configuration simulates their extracted
+netlists (capacitance only). The ramp generator is not drawn yet and is simulated from its schematic.
+The first table's figures were run before the bias mirror was drawn, so in them "extracted" means
+that the other drawn cells in that bench come from their extraction while the bias mirror and the
+ramp generator come from their schematics; signoff's own report calls such a row "met on the
+schematic", because not every cell in it is drawn. Each figure
 names the run that made it. The limits in the first table are the specification's.
 
 | row | limit | figure | corner | from | run |
@@ -63,14 +64,16 @@ The project's own rows, with limits of our own:
 | integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
 | follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
 | comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
+| bias irep_ratio: I_REP over IREF into a load at the replica's sizes | 0.027 to 0.0352 | 0.0306 / 0.0285 / 0.0335 | tt / ss / ff | extracted | `signoff run signoff/bias.toml` |
 
 Every drawn cell passes DRC, LVS and its own row in its own configuration (areas: pixel_replica
-180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2). The comparator's row at the
+180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias 1,139 um2). The comparator's row at the
 column's ramp levels misses by one decision at ff with the drawn cell (signoff/pending gives the
 four attempts); each such error moves a code by one at most, and the whole column's rows are met with
 the drawn comparator.
 
-Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it.
+Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it,
+except the bias row, which is from `signoff run signoff/bias.toml` in the working tree (SIGNOFF PASS).
 The codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
 after reset, estimated from .noise runs plus kT/C and the discharge current; the error budget in the
 datasheet lists its terms in pH at each corner (`make budget`). The model's figures come from the
@@ -175,10 +178,16 @@ in the 10 slots where a phase changes, and stops its synchroniser once the code 
 
 ## Layout and planted faults
 
-layout/draw.py draws the four core cells with the kit's PCells and hand-placed straight wires, and
+layout/draw.py draws the four core cells and the bias mirror with the kit's PCells and hand-placed straight wires, and
 writes build/gds/CELL.gds and doc/layout_CELL.png. Each drawn cell has a configuration of kind
 analog in signoff/ with the three corners and one row on that block alone, run with the cell's
 extracted netlist.
+
+The bias mirror's thirteen PMOS unit pairs stand as columns in one n-well, in the order
+d d d r d d r d d r d d d (d an input unit, r an output unit), so that both groups have their
+centroid on the middle column. Each column is the 1u/10u device with the 4u/1u device upright above
+it. Under the VDD rail, the NMOS row holds the gate tie, the 8u/8u reference and the 100 nA copy side
+by side, with the VSS rail and its substrate tie between the two rows.
 
 | cell | layout |
 |---|---|
@@ -186,17 +195,21 @@ extracted netlist.
 | integrator | ![integrator](doc/layout_integrator.png) |
 | follower | ![follower](doc/layout_follower.png) |
 | comparator | ![comparator](doc/layout_comparator.png) |
+| bias | ![bias](doc/layout_bias.png) |
 
-Four planted faults run with the configurations, each a patch in tests/faults applied to a copy:
+Five planted faults run with the configurations, each a patch in tests/faults applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| bias_two_units | one of the three I_REP units left out of the bias mirror | sensitivity row at ss (models configuration) |
+| bias_two_units | one of the three I_REP units left out of the bias mirror, in its schematic and its layout | sensitivity row at ss (models configuration) |
+| bias_unit_drain_on_pg | the middle I_REP unit drawn as an input unit, its drain on pg, and entered so in the schematic, so LVS still matches | irep_ratio row at every corner (bias) |
 | hold_cap_as_c0 | C_hold drawn, and entered in the schematic, at C0's size, so LVS still matches | integrated_step row at ss (integrator) |
 | select_labels_swapped | port labels of the pixel's row select and the replica's select copy swapped | LVS of pixel_replica |
 | capture_early | code latches opened by the first synchroniser stage, one cycle early | logic bench (models configuration) |
 
 bias_two_units also moves the model: `signoff sim signoff/beakion.toml model --corner ss_1p08V_0C`
-on a copy patched with it reads a reset current of
+on a copy patched with it, run before the bias mirror was drawn, reads a reset current of
 18.5 nA against 27.8 and a sensitivity of 91.4 mV/pH against 131.8 (97.1 on the transistors), so the
-model row stays met and the sensitivity row is the one that catches it.
+model row stays met and the sensitivity row is the one that catches it. With the drawn bias mirror,
+the sense bench alone at ss (`signoff sim signoff/beakion.toml sense --corner ss_1p08V_0C --samples 0`)
+reads 95.7 mV/pH on a patched copy against 131.6 mV/pH unpatched.
