@@ -737,6 +737,126 @@ def draw_comparator(layout):
     return top
 
 
+# PMOS mirror units left to right, input (d) and output (r): the three output units sit at
+# columns 3, 6 and 9, so both groups have their centroid on the middle column
+BIAS_UNITS = "dddrddrddrddd"
+BIAS_PITCH = 2.9
+
+
+def draw_bias(layout):
+    top = layout.create_cell("bias")
+
+    # NMOS row, left to right: MNtie and MNref mirrored, then MNp1 and MNp2, so that the strips
+    # from the left are VBN and IREF, IREF and VSS, VSS and np, np and pg
+    x_tie = 3.0
+    x_ref = x_tie + 1.68 + 0.5 + 8.68
+    x_p1 = x_ref + 0.5
+    x_p2 = x_p1 + 14.68 + 0.5
+    place(top, "nmos", {"w": "1u", "l": "1u", "ng": 1}, x_tie + 1.68, 0, mirror=True)
+    place(top, "nmos", {"w": "8u", "l": "8u", "ng": 1}, x_ref, 0, mirror=True)
+    place(top, "nmos", {"w": "2u", "l": "14u", "ng": 1}, x_p1, 0)
+    place(top, "nmos", {"w": "8u", "l": "2u", "ng": 1}, x_p2, 0)
+
+    # VBN: gate pads of MNref, MNp1 and MNp2 down to a line under the row, and MNtie's drain
+    pads = [gate_below(top, x_ref - 8.34, x_ref - 0.34), gate_below(top, x_p1 + 0.34, x_p1 + 14.34),
+            gate_below(top, x_p2 + 0.34, x_p2 + 2.34)]
+    for x0, y0, x1, y1 in pads:
+        box(top, METAL1, x0, -0.9, x1, y0)
+    vbn = (x_tie + 0.07, -0.9, pads[-1][2], -0.6)
+    box(top, METAL1, x_tie + 0.07, -0.9, x_tie + 0.23, 0.5)
+
+    # IREF: MNtie source to MNref drain
+    box(top, METAL1, x_tie + 1.45, 0.3, x_ref - 8.45, 0.7)
+    iref = (x_ref - 8.61, 2.0, x_ref - 8.45, 6.0)
+
+    # np: MNp1 drain to MNp2 source
+    box(top, METAL1, x_p1 + 14.45, 0.5, x_p2 + 0.23, 1.5)
+
+    # VSS rail over the row with its substrate tie, MNref and MNp1 sources up to it
+    vss = (x_tie, 8.6, x_p2 + 2.68, 9.4)
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{vss[2] - vss[0] - 0.4:.2f}u", "l": "0.5u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(vss[0] + 0.2, 8.75))))
+    box(top, METAL1, x_ref - 0.23, 0.0, x_p1 + 0.23, vss[1])
+
+    # MNtie gate on VDD
+    # Its pad goes above the channel, because the VBN line runs under the row.
+    x_gate = x_tie + 0.84
+    box(top, POLY, x_gate - 0.5, 1.0, x_gate + 0.5, 1.6)
+    box(top, CONT, x_gate - 0.08, 1.27, x_gate + 0.08, 1.43)
+    box(top, METAL1, x_gate - 0.18, 1.17, x_gate + 0.18, 1.53)
+    via1(top, x_gate, 1.35)
+
+    # PMOS columns: the 1u/10u bottom device turned, its gate on the left, and the 4u/1u top device
+    # upright above it, its gate on top
+    long_pmos = layout.create_cell("pmos", "SG13_dev", {"w": "1u", "l": "10u", "ng": 1})
+    y_long = 12.6
+    columns = []
+    for index, unit in enumerate(BIAS_UNITS):
+        x = index * BIAS_PITCH
+        lower = place_turned(top, long_pmos, x, y_long)
+        x_pad = gate_beside(top, lower, lower.center().y, lower.bottom + 0.34, lower.top - 0.34, 0.45)
+        via1(top, x_pad, lower.center().y)
+        y_upper = lower.top + 0.5
+        place(top, "pmos", {"w": "4u", "l": "1u", "ng": 1}, x, y_upper)
+        upper = pya.DBox(x, y_upper, x + 1.68, y_upper + 4.0)
+        y_gate = upper.top + 0.37
+        box(top, POLY, x + 0.34, upper.top, x + 1.34, y_gate + 0.18)
+        box(top, CONT, x + 0.76, y_gate - 0.08, x + 0.92, y_gate + 0.08)
+        box(top, METAL1, x + 0.66, y_gate - 0.18, x + 1.02, y_gate + 0.18)
+        via1(top, x + 0.84, y_gate)
+        columns.append((unit, lower, upper, x_pad))
+
+        # unit node, bottom drain to top source
+        box(top, METAL1, x, lower.top - 0.23, x + 0.3, upper.bottom + 0.5)
+        # source down to the VDD rail
+        box(top, METAL1, lower.left, 11.9, lower.right, lower.bottom + 0.23)
+        # input units: drain to gate
+        if unit == "d":
+            box(top, METAL1, x + 1.45, upper.top - 0.5, x + 1.61, y_gate + 0.18)
+            box(top, METAL1, x + 0.66, y_gate - 0.18, x + 1.61, y_gate + 0.18)
+
+    # pg: the bottom gates up to a Metal2 line over the top gates
+    y_pg = columns[0][2].top + 0.37
+    for unit, lower, upper, x_pad in columns:
+        box(top, METAL2, x_pad - 0.1, lower.center().y, x_pad + 0.1, y_pg)
+    pg_line = (columns[0][3] - 0.15, y_pg - 0.15, columns[-1][2].right - 0.5, y_pg + 0.15)
+    box(top, METAL2, *pg_line)
+
+    # pg from MNp2's drain: up the right strip, over both rails on Metal2, into the nearest gate line
+    x_drain = x_p2 + 2.53
+    via1(top, x_drain, 7.7)
+    unit, lower, upper, x_pad = min(columns, key=lambda column: abs(column[3] - x_drain))
+    y_jog = 12.25
+    box(top, METAL2, x_drain - 0.1, 7.7, x_drain + 0.1, y_jog + 0.1)
+    box(top, METAL2, min(x_drain, x_pad) - 0.1, y_jog - 0.1, max(x_drain, x_pad) + 0.1, y_jog + 0.1)
+    box(top, METAL2, x_pad - 0.1, y_jog - 0.1, x_pad + 0.1, lower.center().y)
+
+    # I_REP: output drains up to a rail over the array
+    outputs = [upper for unit, lower, upper, x_pad in columns if unit == "r"]
+    y_rep = outputs[0].top + 1.0
+    for upper in outputs:
+        box(top, METAL1, upper.left + 1.45, upper.top - 0.5, upper.left + 1.61, y_rep)
+    i_rep = (outputs[0].left, y_rep, outputs[-1].right, y_rep + 0.5)
+
+    # VDD rail with its n-well tie, and MNtie's gate line
+    vdd = (columns[0][3] - 0.3, 10.9, columns[-1][2].right + 0.3, 11.9)
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{vdd[2] - vdd[0] - 0.4:.2f}u", "l": "1u"})
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(vdd[0] + 0.2, vdd[1]))))
+    box(top, METAL2, x_gate - 0.1, 1.35, x_gate + 0.1, 11.4)
+    via1(top, x_gate, 11.4)
+
+    # one n-well and one pSD over the array
+    # The PCells' own pSD shapes leave gaps between the two devices of a column.
+    left = columns[0][1].left - 0.3
+    right = columns[-1][2].right + 0.3
+    box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.9)
+    box(top, PSD, left, y_long - 0.18, right, columns[0][2].top + 0.65)
+
+    for name, shape in [("IREF", iref), ("VBN", vbn), ("I_REP", i_rep), ("VDD", vdd), ("VSS", vss)]:
+        port(top, name, *shape)
+    return top
+
+
 def picture(layout, cell, path):
     view = pya.LayoutView()
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -752,7 +872,7 @@ def picture(layout, cell, path):
 
 
 CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower,
-         "comparator": draw_comparator}
+         "comparator": draw_comparator, "bias": draw_bias}
 
 
 def main():
