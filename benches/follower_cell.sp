@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * sink bias, the mirror's 8u/8u reference diode at 1 uA
-* The bias cell has no layout yet, so a row that simulates it would stay on the schematic.
+* A stand-in, so that the row judges the follower alone.
 Iref vdd vbn 1u
 XMREF vbn vbn vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
