@@ -37,7 +37,7 @@ NOISE_TERMS = {
     "quantization_mv": "quantization",
 }
 SENSE_FIGURES = ["sens_mv_per_ph", "cfg_ff", "coupling", "fg_release_mv"]
-HOLD_FIGURES = ["drift_mv_per_ms", "decay_ms"]
+HOLD_FIGURES = ["drift_mv_per_ms", "signal_kept", "span_ms"]
 
 
 def corner_kelvin(corner):
@@ -70,6 +70,14 @@ def drift_ph(drift_rate, elapsed, fg_per_ph):
 def baseline_middle():
     """Time from the release to the middle of the baseline: one conversion discarded, then 16."""
     return FRAME * (1 + BASELINE / 2)
+
+
+def decay_time(kept, span):
+    """Time constant of a step that keeps kept of itself over span: negative for one that grows,
+    infinite for one that neither grows nor decays."""
+    if not kept > 0 or not span > 0:
+        raise measure.MeasureError(f"no decay time from {kept} of a step kept over {span} s")
+    return math.inf if kept == 1 else -span / math.log(kept)
 
 
 def hold_error(elapsed, drift_rate, decay, step):
@@ -110,7 +118,7 @@ def corner_budget(corner, noise, sense, hold, spread):
     reading = measure.quadrature(random.values())
 
     drift_rate = hold["drift_mv_per_ms"] * 1e3
-    decay = hold["decay_ms"] * 1e-3
+    decay = decay_time(hold["signal_kept"], hold["span_ms"] * 1e-3)
     valid = valid_time(drift_rate, decay, reading * fg_per_ph, HOLD_STEP_PH * fg_per_ph)
 
     # the sense bench prints cfg_ff in farads

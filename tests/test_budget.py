@@ -55,13 +55,22 @@ def test_valid_time_rejects_bad_inputs():
             budget.valid_time(*arguments)
 
 
+def test_decay_time_from_the_share_kept():
+    assert budget.decay_time(math.exp(-0.5), 1e-3) == pytest.approx(2e-3)
+    assert budget.decay_time(math.exp(0.5), 1e-3) == pytest.approx(-2e-3)
+    assert budget.decay_time(1.0, 1e-3) == math.inf
+    for kept, span in [(0.0, 1e-3), (-0.5, 1e-3), (0.9, 0.0), (math.nan, 1e-3)]:
+        with pytest.raises(MeasureError):
+            budget.decay_time(kept, span)
+
+
 def test_drift_sign_is_kept():
     assert budget.drift_ph(100.0, 1e-3, 10.0) == pytest.approx(0.01)
     assert budget.drift_ph(-100.0, 1e-3, 10.0) == pytest.approx(-0.01)
 
 
 def test_corner_budget_known_terms():
-    hold = {"drift_mv_per_ms": 1.0, "decay_ms": math.inf}
+    hold = {"drift_mv_per_ms": 1.0, "signal_kept": 1.0, "span_ms": 0.995}
     row = budget.corner_budget("tt_1p20V_27C", NOISE, SENSE, hold, 0.05)
     assert row["reading_ph_rms"] == pytest.approx(0.005)
     assert row["ktc_ph"] == pytest.approx(0.003)
@@ -78,7 +87,7 @@ def test_corner_budget_known_terms():
 
 
 def test_corner_budget_rejects_bad_inputs():
-    hold = {"drift_mv_per_ms": 0.5, "decay_ms": 20.0}
+    hold = {"drift_mv_per_ms": 0.5, "signal_kept": 0.95, "span_ms": 0.995}
     with pytest.raises(MeasureError):
         budget.corner_budget("tt_1p20V_27C", NOISE, {**SENSE, "sens_mv_per_ph": -100.0}, hold, 0.05)
     with pytest.raises(MeasureError):
