@@ -13,7 +13,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS     = $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 TYPICAL  = tt_1p20V_27C
 
-DRAWN    = pixel_replica integrator follower comparator
+DRAWN    = pixel_replica integrator follower comparator ramp_gen
 GDS      = $(DRAWN:%=build/gds/%.gds)
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 

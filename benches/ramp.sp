@@ -33,10 +33,21 @@ Xbuf_he ramp_enh vdd vdd vss sg13g2_buf_1
 Vhold vh 0 pwl(0 {vdd} 400n {vdd} 410n {vdd-0.225} 800n {vdd-0.225} 810n {vdd-0.45} 1200n {vdd-0.45} 1210n 0.55 1850n 0.55)
 Xhold vh rrst_bh ramp_enh vbn vdd vss ramp_gen
 
+* leakage onto VRAMP: a copy with the sink dumped, the reset released, and VRAMP held at the
+* middle of each third of the span
+* An extracted cell has no device left to probe, and during the ramp the dump device, the sink and
+* the reset switch all meet VRAMP through the closed switch. With the switch open, the reset switch
+* and the open switch are the only paths onto VRAMP, both off PMOS from VDD, so this is an upper
+* bound on the ramp's own leakage.
+Xbuf_rl rrst_bl rst_in vdd vss sg13g2_buf_1
+Xbuf_el ramp_enl vss vdd vss sg13g2_buf_1
+Vleak vl 0 pwl(0 {vdd} 240n {vdd} 250n {vdd-0.085} 650n {vdd-0.085} 660n {vdd-0.255} 1060n {vdd-0.255} 1070n {vdd-0.425} 1520n {vdd-0.425} 1560n {vdd})
+Xleak vl rrst_bl ramp_enl vbn vdd vss ramp_gen
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(vramp) v(vr) v(vh) i(vrep) i(vhold) i(vddr) @n.xramp.xmrst.nsg13_lv_pmos[ids] @n.xramp.xmdmp.nsg13_lv_pmos[ids]
+save v(vdd) v(vramp) v(vr) v(vh) i(vrep) i(vhold) i(vddr) i(vleak)
 tran 5n 1850n 0 0.5n
 
 * currents and leakage
@@ -45,17 +56,18 @@ meas tran iramp_top avg i(vhold) from=300n to=400n
 meas tran iramp_avg avg i(vhold) from=700n to=800n
 meas tran iramp_bottom avg i(vhold) from=1100n to=1200n
 meas tran iramp_055 avg i(vhold) from=1750n to=1850n
-meas tran ileak avg @n.xramp.xmrst.nsg13_lv_pmos[ids] from=300n to=1520n
-meas tran idump avg @n.xramp.xmdmp.nsg13_lv_pmos[ids] from=300n to=1520n
+meas tran ileak_top avg i(vleak) from=300n to=650n
+meas tran ileak_mid avg i(vleak) from=710n to=1060n
+meas tran ileak_bottom avg i(vleak) from=1120n to=1520n
 meas tran iddr avg i(vddr) from=300n to=1520n
 let iramp_na = -iramp_avg*1e9
 let irep_na = irep_avg*1e9
 let irep_over_iramp = -irep_avg/iramp_avg
 let iramp_span_pct = 100*(iramp_top-iramp_bottom)/iramp_avg
 let iramp_055_pct = 100*(iramp_055-iramp_avg)/iramp_avg
-let reset_leak_pa = abs(ileak)*1e12
-let reset_leak_pct = -100*abs(ileak)/iramp_avg
-let dump_leak_pa = abs(idump)*1e12
+let ileak = (ileak_top + ileak_mid + ileak_bottom)/3
+let vramp_leak_pa = abs(ileak)*1e12
+let vramp_leak_pct = -100*abs(ileak)/iramp_avg
 let ramp_vdd_na = -iddr*1e9
 
 * reset: VRAMP against VDD at the end of the 235 ns reset
@@ -73,9 +85,8 @@ echo "irep_na = $&irep_na"
 echo "irep_over_iramp = $&irep_over_iramp"
 echo "reset_error_mv = $&reset_error_mv"
 echo "reset_settle_ns = $&reset_settle_ns"
-echo "reset_leak_pa = $&reset_leak_pa"
-echo "reset_leak_pct = $&reset_leak_pct"
-echo "dump_leak_pa = $&dump_leak_pa"
+echo "vramp_leak_pa = $&vramp_leak_pa"
+echo "vramp_leak_pct = $&vramp_leak_pct"
 echo "ramp_vdd_na = $&ramp_vdd_na"
 
 * ramp sampled once a cycle over 256 counts from the release at 240 ns

@@ -737,6 +737,95 @@ def draw_comparator(layout):
     return top
 
 
+def draw_ramp_gen(layout):
+    top = layout.create_cell("ramp_gen")
+    y_p = 9.2
+
+    def pad(x0, x1, centre, y_gate):
+        """Contacted poly pad under an upright gate from x0 to x1, centred at centre; returns its Metal1."""
+        y = y_p - 0.5
+        box(top, POLY, min(x0, centre - 0.15), y - 0.15, max(x1, centre + 0.15), y + 0.15)
+        box(top, POLY, x0, y, x1, y_gate)
+        box(top, CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        shape = (centre - 0.155, y - 0.155, centre + 0.155, y + 0.155)
+        box(top, METAL1, *shape)
+        return shape
+
+    # sink: MR1 along the bottom (VSS left, nr right), MR2 upright beside it (nr left, ns right)
+    place(top, "nmos", {"w": "2u", "l": "14u", "ng": 1}, 0, 0)
+    place(top, "nmos", {"w": "8u", "l": "2u", "ng": 1}, 15.1, 0)
+    vbn = gate_below(top, 0.34, 17.44)
+    box(top, METAL1, 14.45, 0.0, 15.33, 2.0)
+
+    # substrate tie along the bottom, the VSS rail, and MR1's source down to it
+    place(top, "ptap1", {"w": "20.4u", "l": "0.6u"}, -0.3, -1.4)
+    vss = (-0.3, -1.4, 20.1, -0.8)
+    box(top, METAL1, *vss)
+    box(top, METAL1, 0.07, -0.8, 0.23, 0.0)
+
+    # PMOS row: reset switch, steering pair, inverter half, with the n-well tie at the left
+    place(top, "ntap1", {"w": "1u", "l": "1u"}, 13.6, y_p)
+    place(top, "pmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, 15.27, y_p)
+    place(top, "pmos", {"w": "1u", "l": "0.13u", "ng": 1}, 16.97, y_p)
+    place(top, "pmos", {"w": "1u", "l": "0.5u", "ng": 1}, 18.10, y_p)
+    place(top, "pmos", {"w": "0.6u", "l": "0.13u", "ng": 1}, 19.70, y_p)
+    place(top, "nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}, 19.70, y_p - 1.3)
+    box(top, NWELL, 13.3, y_p - 0.31, 20.82, y_p + 1.31)
+    box(top, PSD, 15.09, y_p - 0.3, 20.69, y_p + 1.3)
+
+    # gates
+    gate_bottom = y_p - 0.18
+    rrst_b = pad(15.61, 16.11, 15.86, gate_bottom)
+    switch_gate = pad(17.31, 17.44, 17.175, gate_bottom)
+    dump_gate = pad(18.44, 18.94, 18.69, gate_bottom)
+    inverter_gate = pad(20.04, 20.17, 19.905, gate_bottom)
+    box(top, POLY, 20.04, y_p - 0.82, 20.17, gate_bottom)
+
+    # VRAMP: reset drain and switch source
+    vramp = (16.22, y_p, 17.20, y_p + 0.3)
+    box(top, METAL1, *vramp)
+
+    # ns: MR2 drain straight up to the switch, on to the dump device
+    box(top, METAL1, 17.55, 8.0, 17.71, y_p)
+    box(top, METAL1, 17.55, y_p, 18.33, y_p + 1.0)
+
+    # RAMP_EN: dump gate and inverter gate
+    ramp_en = (dump_gate[0], dump_gate[1], inverter_gate[2], inverter_gate[3])
+    box(top, METAL1, *ramp_en)
+
+    # en_b: inverter drains, over to the switch gate in Metal2
+    box(top, METAL1, 20.28, y_p - 1.0, 20.44, y_p)
+    via1_bar(top, 20.36, y_p - 0.5, True)
+    via1_bar(top, 17.175, y_p - 0.5)
+    wire(top, METAL2, 17.175, y_p - 0.5, 20.36, y_p - 0.5)
+
+    # inverter source down to the VSS rail
+    box(top, METAL1, 19.70, -0.8, 20.0, y_p - 1.3)
+
+    # VDD rail over the row: tie, reset source, dump drain, inverter source
+    vdd = (13.6, y_p + 1.25, 20.51, y_p + 1.55)
+    box(top, METAL1, *vdd)
+    box(top, METAL1, 13.68, y_p + 0.9, 14.52, y_p + 1.25)
+    box(top, METAL1, 15.34, y_p + 0.2, 15.50, y_p + 1.25)
+    box(top, METAL1, 19.05, y_p + 0.9, 19.21, y_p + 1.25)
+    box(top, METAL1, 19.77, y_p + 0.5, 19.93, y_p + 1.25)
+
+    # ramp capacitor over MR1, bottom plate down to the VSS rail, top plate out to VRAMP
+    # The top plate's TopMetal1 sits 0.48 um inside the MIM at this size, so the strip runs
+    # 0.8 um into it.
+    place(top, "cmim", {"w": "12.3u", "l": "12.3u"}, 0.0, -0.85)
+    place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+          6.0, -1.1)
+    place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+          16.71, y_p + 0.3)
+    box(top, TOP_METAL1, 11.0, y_p + 0.3 - 0.82, 16.71, y_p + 0.3 + 0.82)
+
+    for name, shape in [("VRAMP", vramp), ("RRST_B", rrst_b), ("RAMP_EN", ramp_en), ("VBN", vbn),
+                        ("VDD", vdd), ("VSS", vss)]:
+        port(top, name, *shape)
+    return top
+
+
 def picture(layout, cell, path):
     view = pya.LayoutView()
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -752,7 +841,7 @@ def picture(layout, cell, path):
 
 
 CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower,
-         "comparator": draw_comparator}
+         "comparator": draw_comparator, "ramp_gen": draw_ramp_gen}
 
 
 def main():
