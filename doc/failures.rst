@@ -365,3 +365,28 @@ Flow broke under make -j
     inherited the job server and ran its steps in parallel, so the floorplan
     step found no rule for its SDC and the flow stopped at once. The flow
     script now starts ORFS without the outer make's MAKEFLAGS.
+
+Ramp sink and switch risers off the PCell strips
+    The first ramp_gen layout ran its ns riser and a VDD riser 0.1 um beside
+    the drain strips of the 8u/2u sink device and the 1u/0.5u dump device,
+    because the strip positions were worked out by hand and came out 0.1 um
+    short. Where each riser met its strip, the overlap left a Metal1 neck
+    of 0.06 um (M1.a). The risers, and the steering switch above the sink,
+    now sit on the strips as the PCells draw them (each strip 0.07 um
+    inside the active's edge).
+
+Ramp leakage copy read the capacitor's current
+    The first node-based leakage copy held VRAMP on a falling ramp of its
+    own, and its source then carried the 227 fF capacitor's charging current
+    (93 nA) instead of the pA leakage. VRAMP is now held at three fixed
+    levels and the current is read only once each level has settled.
+
+Ramp leakage copy with its sink off read the sink
+    A copy with VBN at VSS and the steering as in the ramp drew 127 pA from
+    VRAMP at tt, where the reset switch and the dump device together leak
+    5.4 pA (their own probes on the schematic), so the off sink still drew
+    about 133 pA from ns near 1.1 V, and the pins cannot split the three.
+    The deck now holds VRAMP with the sink dumped and the switch open,
+    where only the reset switch and the open switch reach VRAMP. That is
+    an upper bound (20 pA at tt against 1.5 pA from the reset switch
+    alone).

@@ -24,13 +24,29 @@ The datasheet (doc/datasheet.rst) is written for a designer who integrates the c
 timing, results per corner with schematic and extracted figures side by side, the error budget in pH,
 the input range and the passivation that the pixel needs.
 
-The pixel with its replica, the integration node, the follower and the comparator are drawn
-(layout/draw.py), and every bench of the models configuration simulates their extracted netlists
-(capacitance only). The bias mirror and the ramp generator are not drawn yet and are simulated from
-their schematics. In the tables, "extracted" means that the drawn cells in that bench come from their
-extraction while the bias mirror and the ramp generator come from their schematics; signoff's own
-report calls such a row "met on the schematic", because not every cell in it is drawn. Each figure
-names the run that made it. The limits in the first table are the specification's.
+The pixel with its replica, the integration node, the follower, the comparator and the ramp
+generator are drawn (layout/draw.py), and every bench of the models configuration simulates their
+extracted netlists (capacitance only). The bias mirror is not drawn yet and is simulated from its
+schematic. In the tables, "extracted" means that the drawn cells in that bench come from their
+extraction while the bias mirror comes from its schematic; signoff's own report calls such a row
+"met on the schematic", because not every cell in it is drawn. Each figure names the run that made
+it. The limits in the first table are the specification's.
+
+The column figures in the first table were made before the ramp generator was drawn. Its extraction
+adds 3.6 fF of wiring to VRAMP beside the 227 fF ramp capacitor, so the ramp step falls by about
+1.1% and every code rises by the same share. The sense bench with the drawn ramp (`signoff sim signoff/beakion.toml sense
+--samples 0`) reads pH 6.75, 7.0 and 7.25 as:
+
+| corner | schematic ramp | drawn ramp | smallest step |
+|---|---|---|---|
+| tt | 207.9, 188.4, 170.0 | 209.8, 190.1, 171.6 | 18.3 to 18.5 |
+| ss | 214.9, 195.0, 176.4 | 216.8, 196.7, 177.9 | 18.6 to 18.8 |
+| ff | 204.3, 185.7, 167.8 | 206.4, 187.6, 169.5 | 17.9 to 18.1 |
+
+That is 2 codes at most, well inside the 15-code spread of the reset-level code under mismatch, so
+the ramp capacitor stays at 12.3u. The sensitivity does not move (151.9 mV/pH at tt). The whole
+column, the comparator's row at the ramp levels and the mismatch runs have not been rerun with the
+drawn ramp yet.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
@@ -63,9 +79,10 @@ The project's own rows, with limits of our own:
 | integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
 | follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
 | comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
+| ramp_gen linearity: largest deviation of VRAMP, sampled each cycle, from its straight line over codes 10 to 245 | at most 0.5 LSB | 0.235 / 0.286 / 0.239 LSB | tt / ss / ff | extracted | `signoff run signoff/ramp_gen.toml` |
 
 Every drawn cell passes DRC, LVS and its own row in its own configuration (areas: pixel_replica
-180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2). The comparator's row at the
+180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, ramp_gen 289 um2). The comparator's row at the
 column's ramp levels misses by one decision at ff with the drawn cell (signoff/pending gives the
 four attempts); each such error moves a code by one at most, and the whole column's rows are met with
 the drawn comparator.
@@ -175,7 +192,7 @@ in the 10 slots where a phase changes, and stops its synchroniser once the code 
 
 ## Layout and planted faults
 
-layout/draw.py draws the four core cells with the kit's PCells and hand-placed straight wires, and
+layout/draw.py draws the five drawn cells with the kit's PCells and hand-placed straight wires, and
 writes build/gds/CELL.gds and doc/layout_CELL.png. Each drawn cell has a configuration of kind
 analog in signoff/ with the three corners and one row on that block alone, run with the cell's
 extracted netlist.
@@ -186,6 +203,7 @@ extracted netlist.
 | integrator | ![integrator](doc/layout_integrator.png) |
 | follower | ![follower](doc/layout_follower.png) |
 | comparator | ![comparator](doc/layout_comparator.png) |
+| ramp_gen | ![ramp_gen](doc/layout_ramp_gen.png) |
 
 Four planted faults run with the configurations, each a patch in tests/faults applied to a copy:
 
