@@ -18,7 +18,7 @@ Ven en_in 0 pwl(0 0 237.5n 0 237.58n {vdd} 1527.5n {vdd} 1527.58n 0)
 Xbuf_rst rrst_b rst_in vdd vss sg13g2_buf_1
 Xbuf_en ramp_en en_in vdd vss sg13g2_buf_1
 
-* ramp under test, its own supply for the reset switch leakage
+* ramp under test, with a supply of its own for the VDD pin's current during the ramp
 Vddr vddr 0 {vdd}
 Xramp vramp rrst_b ramp_en vbn vddr vss ramp_gen
 
