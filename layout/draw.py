@@ -763,7 +763,7 @@ def draw_ramp_gen(layout):
     box(top, METAL1, *vss)
     box(top, METAL1, 0.07, -0.8, 0.23, 0.0)
 
-    # PMOS row: reset switch, steering pair, inverter half, with the n-well tie at the left
+    # PMOS row (n-well tie, reset switch, steering pair, inverter) with the inverter's NMOS below
     place(top, "ntap1", {"w": "1u", "l": "1u"}, 13.6, y_p)
     place(top, "pmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, 15.27, y_p)
     place(top, "pmos", {"w": "1u", "l": "0.13u", "ng": 1}, 16.97, y_p)
@@ -776,7 +776,7 @@ def draw_ramp_gen(layout):
     # gates
     gate_bottom = y_p - 0.18
     rrst_b = pad(15.61, 16.11, 15.86, gate_bottom)
-    switch_gate = pad(17.31, 17.44, 17.175, gate_bottom)
+    pad(17.31, 17.44, 17.175, gate_bottom)
     dump_gate = pad(18.44, 18.94, 18.69, gate_bottom)
     inverter_gate = pad(20.04, 20.17, 19.905, gate_bottom)
     box(top, POLY, 20.04, y_p - 0.82, 20.17, gate_bottom)
