@@ -45,8 +45,11 @@ adds 3.6 fF of wiring to VRAMP beside the 227 fF ramp capacitor, so the ramp ste
 
 That is 2 codes at most, well inside the 15-code spread of the reset-level code under mismatch, so
 the ramp capacitor stays at 12.3u. The sensitivity does not move (151.9 mV/pH at tt). The whole
-column, the comparator's row at the ramp levels and the mismatch runs have not been rerun with the
-drawn ramp yet.
+column at tt with the drawn ramp (`signoff sim signoff/beakion.toml column --corner tt_1p20V_27C`)
+reads 206, 187 and 170 against 204, 185 and 168, with the smallest step still 17 codes, and the
+comparator's row at the ramp levels (`signoff sim ... comparator` at each corner) still gives 0, 0
+and 1 wrong decisions. The whole column at ss and ff and the mismatch runs have not been rerun with
+the drawn ramp yet.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
