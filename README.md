@@ -24,14 +24,10 @@ The datasheet (doc/datasheet.rst) is written for a designer who integrates the c
 timing, results per corner with schematic and extracted figures side by side, the error budget in pH,
 the input range and the passivation that the pixel needs.
 
-The pixel with its replica, the integration node, the follower, the comparator and the bias mirror
-are drawn (layout/draw.py), and every bench of the models configuration simulates their extracted
-netlists (capacitance only). The ramp generator is not drawn yet and is simulated from its schematic.
-The first table's figures were run before the bias mirror was drawn, so in them "extracted" means
-that the other drawn cells in that bench come from their extraction while the bias mirror and the
-ramp generator come from their schematics; signoff's own report calls such a row "met on the
-schematic", because not every cell in it is drawn. Each figure
-names the run that made it. The limits in the first table are the specification's.
+All six analog blocks (the pixel with its replica, the bias mirror, the integration node, the
+follower, the ramp generator and the comparator) are drawn (layout/draw.py), and every bench of
+the models configuration simulates their extracted netlists (capacitance only). Each figure names
+the run that made it. The limits in the first table are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
@@ -65,9 +61,10 @@ The project's own rows, with limits of our own:
 | follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
 | comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
 | bias irep_ratio: I_REP over IREF into a load at the replica's sizes | 0.027 to 0.0352 | 0.0306 / 0.0285 / 0.0335 | tt / ss / ff | extracted | `signoff run signoff/bias.toml` |
+| ramp_gen linearity: largest deviation of VRAMP, sampled each cycle, from its straight line over codes 10 to 245 | at most 0.5 LSB | 0.235 / 0.286 / 0.239 LSB | tt / ss / ff | extracted | `signoff run signoff/ramp_gen.toml` |
 
 Every drawn cell passes DRC, LVS and its own row in its own configuration (areas: pixel_replica
-180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias 1,139 um2). The comparator's row at the
+180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias 1,139 um2, ramp_gen 289 um2). The comparator's row at the
 column's ramp levels misses by one decision at ff with the drawn cell (signoff/pending gives the
 four attempts); each such error moves a code by one at most, and the whole column's rows are met with
 the drawn comparator.
@@ -178,7 +175,7 @@ in the 10 slots where a phase changes, and stops its synchroniser once the code 
 
 ## Layout and planted faults
 
-layout/draw.py draws the four core cells and the bias mirror with the kit's PCells and hand-placed straight wires, and
+layout/draw.py draws the six analog cells with the kit's PCells and hand-placed straight wires, and
 writes build/gds/CELL.gds and doc/layout_CELL.png. Each drawn cell has a configuration of kind
 analog in signoff/ with the three corners and one row on that block alone, run with the cell's
 extracted netlist.
@@ -196,6 +193,7 @@ by side, with the VSS rail and its substrate tie between the two rows.
 | follower | ![follower](doc/layout_follower.png) |
 | comparator | ![comparator](doc/layout_comparator.png) |
 | bias | ![bias](doc/layout_bias.png) |
+| ramp_gen | ![ramp_gen](doc/layout_ramp_gen.png) |
 
 Five planted faults run with the configurations, each a patch in tests/faults applied to a copy:
 
