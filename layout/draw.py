@@ -204,99 +204,245 @@ def draw_integrator(layout):
 def draw_pixel_replica(layout):
     top = layout.create_cell("pixel_replica")
 
-    def nmos(w, l):
-        return layout.create_cell("nmos", "SG13_dev", {"w": w, "l": l, "ng": 1})
+    def pcell(kind, w, l):
+        return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": 1})
 
-    half = nmos("0.5u", "4u")
-    select = nmos("1u", "0.13u")
-    reset = nmos("0.15u", "0.13u")
-    cascode = nmos("1u", "2u")
+    def upright(kind, w, l, x, y):
+        """An unturned MOS at (x, y): its active, left and right Metal1 strips and gate span."""
+        device = pcell(kind, f"{w}u", f"{l}u")
+        top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        strip_x = l + 0.45
+        active = pya.DBox(x, y, x + l + 0.68, y + w)
+        return active, (x + 0.07, x + 0.23), (x + strip_x, x + strip_x + 0.16), (x + 0.34, x + 0.34 + l)
 
-    # ISFET row
+    def pad_below(active, gate, centre=None):
+        """Contacted poly pad under an unturned gate; returns the Metal1 pad."""
+        c = (gate[0] + gate[1]) / 2 if centre is None else centre
+        y = active.bottom
+        box(top, POLY, max(gate[0], c - 0.5), y - 0.53, min(gate[1], c + 0.5), y - 0.1)
+        box(top, POLY, c - 0.15, y - 0.53, c + 0.15, y - 0.1)
+        box(top, CONT, c - 0.08, y - 0.46, c + 0.08, y - 0.3)
+        pad = (c - 0.18, y - 0.56, c + 0.18, y - 0.2)
+        box(top, METAL1, *pad)
+        return pad
+
+    def via2_at(x, y):
+        box(top, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(top, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        box(top, METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3_at(x, y):
+        box(top, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(top, METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        box(top, METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    half = pcell("nmos", "2u", "1u")
+    select = pcell("nmos", "1u", "0.13u")
+    reset = pcell("nmos", "0.15u", "0.13u")
+
+    # ISFET row, 2u/1u halves
+    pitch = 2.9
     roles = ["dummy", "pixel", "replica", "replica", "pixel", "dummy"]
-    row = [place_turned(top, half, index * ROW_PITCH, 0.0) for index in range(len(roles))]
+    row = [place_turned(top, half, index * pitch, 0.0) for index in range(len(roles))]
     middle = row[0].center().y
     gate_bottom, gate_top = row[0].bottom + 0.34, row[0].top - 0.34
-    pads = [gate_beside(top, active, middle, gate_bottom, gate_top, 0.23) for active in row]
     bars = [source_drain(active) for active in row]
-    for active, pad, (bottom, upper), role in zip(row, pads, bars, roles):
-        if role == "replica":
-            # diode: gate strip up to the drain bar
-            box(top, METAL1, pad - 0.13, middle, pad + 0.13, upper[3])
-            box(top, METAL1, pad - 0.13, upper[1], active.right, upper[3])
-        elif role == "dummy":
-            # gate, source and drain on VSS, strip runs down to the tie rail
-            box(top, METAL1, pad - 0.13, -2.98, pad + 0.13, upper[3])
-            box(top, METAL1, pad - 0.13, upper[1], active.right, upper[3])
-            box(top, METAL1, pad - 0.13, bottom[1], active.right, bottom[3])
+    pads = {}
+    for index, (active, role) in enumerate(zip(row, roles)):
+        if index == 2:
+            continue
+        # the inner replica pad sits clear of its own drain bar, so VRST can rise beside it
+        distance = 0.35 if index == 3 else 0.23
+        pads[index] = gate_beside(top, active, middle, gate_bottom, gate_top, distance)
+    for index in (0, 5):
+        # dummy: gate, source and drain on VSS, strip down to the tie rail
+        pad, (bottom, upper), active = pads[index], bars[index], row[index]
+        box(top, METAL1, pad - 0.13, -3.58, pad + 0.13, upper[3])
+        box(top, METAL1, pad - 0.13, upper[1], active.right, upper[3])
+        box(top, METAL1, pad - 0.13, bottom[1], active.right, bottom[3])
 
     pixel = [row[1], row[4]]
     replica = [row[2], row[3]]
 
-    # replica drains and sources joined on Metal1
-    box(top, METAL1, pads[2] - 0.13, bars[2][1][1], replica[1].right, bars[3][1][3])
+    # replica gates joined in poly across the gap; VRST rises on Metal1 from the inner pad
+    box(top, POLY, replica[0].right + 0.05, middle - 0.15, pads[3], middle + 0.15)
+    vrst_x, vrst_y = pads[3], 2.62
+    box(top, METAL1, vrst_x - 0.13, middle, vrst_x + 0.13, vrst_y + 0.15)
+    via1(top, vrst_x, vrst_y)
+
+    # replica sources joined on Metal1 (srcr)
     box(top, METAL1, replica[0].left, bars[2][0][1], replica[1].right, bars[3][0][3])
 
-    # pixel drains (COL) and sources on Metal2 over the replica
+    # pixel drains (COL) on Metal3, replica drains (dr) on Metal2, both above the row
     col_y, source_y = row[0].top + 0.14, row[0].bottom - 0.14
-    for active in pixel:
+    for active in pixel + replica:
         x = active.center().x
         box(top, METAL1, x - 0.2, row[0].top - 0.23, x + 0.2, col_y + 0.2)
-        box(top, METAL1, x - 0.2, source_y - 0.2, x + 0.2, row[0].bottom + 0.23)
         via1(top, x, col_y)
-        via1(top, x, source_y)
+    for active in pixel:
+        x = active.center().x
+        box(top, METAL2, x - 0.2, col_y - 0.2, x + 0.2, col_y + 0.2)
+        via2_at(x, col_y)
     left, right = pixel[0].center().x - 0.15, pixel[1].center().x + 0.15
-    port(top, "COL", left, col_y - 0.105, right, col_y + 0.105, METAL2)
-    box(top, METAL2, left, source_y - 0.105, right, source_y + 0.105)
+    port(top, "COL", left, col_y - 0.105, right, col_y + 0.105, METAL3)
+    dr_x = 4.65
+    box(top, METAL2, dr_x - 0.15, col_y - 0.105, replica[1].center().x + 0.15, col_y + 0.105)
+
+    # pixel sources (src) on Metal2 below the row
+    for active in pixel:
+        x = active.center().x
+        box(top, METAL1, x - 0.2, source_y - 0.2, x + 0.2, row[0].bottom + 0.23)
+        via1(top, x, source_y)
+    box(top, METAL2, pixel[0].center().x - 0.15, source_y - 0.105, pixel[1].center().x + 0.15,
+        source_y + 0.105)
 
     # pixel gates (PLATE) on Metal2 out to the capacitor
-    plate_x = 8.4
+    plate_x = 18.0
     for index in (1, 4):
         via1(top, pads[index], middle)
     port(top, "PLATE", pads[1] - 0.15, middle - 0.105, plate_x, middle + 0.105, METAL2)
 
-    # row select and its replica copy, sources on the tie rail
-    select_y = -2.0
-    mn1 = place_turned(top, select, 1.0, select_y)
-    mn1r = place_turned(top, select, 3.25, select_y)
-    for device, name in ((mn1, "SEL"), (mn1r, "VDD")):
-        y = device.center().y
-        x = gate_beside(top, device, y, y - 0.065, y + 0.065, 0.45)
+    # row select and its replica copy, sources on the floor line
+    select_y, floor_y = -2.0, -2.45
+    mn1 = place_turned(top, select, pixel[0].center().x - 0.5, select_y)
+    mn1r = place_turned(top, select, replica[0].right - 0.5, select_y)
+    y = mn1.center().y
+    sel_x = gate_beside(top, mn1, y, y - 0.065, y + 0.065, 0.45)
+    vdd_gate_x = gate_beside(top, mn1r, y, y - 0.065, y + 0.065, 0.45)
+    for x, name in ((sel_x, "SEL"), (vdd_gate_x, "VDD")):
         port(top, name, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+    via1(top, vdd_gate_x, y)
+    via2_at(vdd_gate_x, y)
+    via3_at(vdd_gate_x, y)
+    for device in (mn1, mn1r):
         x = device.center().x
-        box(top, METAL1, x - 0.25, -2.98, x + 0.25, device.bottom + 0.23)
+        box(top, METAL1, x - 0.25, floor_y - 0.15, x + 0.25, device.bottom + 0.23)
+        via1(top, x, floor_y)
     x = pixel[0].center().x
     box(top, METAL1, x - 0.2, mn1.top - 0.23, x + 0.2, source_y)
     x = mn1r.center().x
     box(top, METAL1, x - 0.25, mn1r.top - 0.23, x + 0.25, row[0].bottom + 0.23)
+    floor_x = 17.1
+    box(top, METAL2, mn1.center().x - 0.15, floor_y - 0.105, floor_x + 0.1, floor_y + 0.105)
+    via2_at(floor_x, floor_y)
 
-    # substrate ties along the bottom
-    tie = layout.create_cell("ptap1", "SG13_dev", {"w": "13.6u", "l": "0.5u"})
-    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(-0.6, -3.0))))
-    port(top, "VSS", -0.6, -2.98, 13.0, -2.52)
+    # substrate ties along the bottom, VSS up the left edge on Metal2
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": "22.4u", "l": "0.5u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(-1.3, -3.6))))
+    port(top, "VSS", -1.3, -3.58, 21.1, -3.12)
+    vss_x = -1.0
+    via1(top, vss_x, -3.35)
+    box(top, METAL2, vss_x - 0.1, -3.35, vss_x + 0.1, 20.62)
 
-    # replica cascode above the replica halves, diode to VCAS
-    mcr = place_turned(top, cascode, 3.25, 5.5)
-    y = mcr.center().y
-    x = gate_beside(top, mcr, y, mcr.bottom + 0.34, mcr.top - 0.34, 0.23)
-    box(top, METAL1, x - 0.13, y, x + 0.13, mcr.top - 0.07)
-    port(top, "VCAS", x - 0.13, mcr.top - 0.23, mcr.right, mcr.top - 0.07)
-    x = mcr.center().x
-    box(top, METAL1, x - 0.25, row[0].top - 0.23, x + 0.25, mcr.bottom + 0.23)
-    port(top, "VRST", x - 0.25, row[0].top + 0.2, x + 0.25, mcr.bottom)
+    # replica cascode, diode to VCAS, source on dr
+    mcr, mcr_left, mcr_right, mcr_gate = upright("nmos", 1, 2, 4.5, 3.0)
+    gate = pad_below(mcr, mcr_gate)
+    box(top, METAL1, gate[0], gate[1], mcr_right[1], gate[3])
+    box(top, METAL1, mcr_right[0], gate[1], mcr_right[1], mcr.top + 0.6)
+    port(top, "VCAS", mcr_right[0], mcr.bottom, mcr_right[1], mcr.top)
+    via1(top, dr_x, 3.5)
+    box(top, METAL2, dr_x - 0.1, col_y, dr_x + 0.1, 3.5)
 
-    # floating-gate reset, source to VRST, drain to PLATE on Metal2
-    mn2 = place_turned(top, reset, 7.0, 5.5)
+    # level shift MSH, long and narrow, gate on VCAS, from VDD to VRST
+    msh_y = 8.0
+    msh, msh_left, msh_right, msh_gate = upright("nmos", 0.3, 20, 0.0, msh_y)
+    gate = pad_below(msh, msh_gate)
+    vcas_x = (gate[0] + gate[2]) / 2
+    box(top, METAL1, mcr_right[0], mcr.top + 0.4, vcas_x + 0.18, mcr.top + 0.6)
+    box(top, METAL1, vcas_x - 0.18, mcr.top + 0.4, vcas_x + 0.18, gate[3])
+    msh_vrst_x = (msh_right[0] + msh_right[1]) / 2
+    via1(top, msh_vrst_x, msh_y + 0.15)
+    box(top, METAL2, msh_vrst_x - 0.1, vrst_y, msh_vrst_x + 0.1, msh_y + 0.15)
+
+    # floating-gate reset, source to VRST, drain to PLATE on Metal3
+    mn2 = place_turned(top, reset, 13.4, 3.2)
     y = mn2.center().y
     x = gate_beside(top, mn2, y, y - 0.065, y + 0.065, 0.45)
     port(top, "RST", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
-    box(top, METAL1, mcr.left, 5.22, mcr.right, mcr.bottom + 0.23)
-    box(top, METAL1, mcr.left, 5.22, mn2.right - 0.02, 5.42)
-    box(top, METAL1, mn2.left + 0.02, 5.22, mn2.right - 0.02, mn2.bottom + 0.23)
     x = mn2.center().x
+    box(top, METAL1, x - 0.15, vrst_y - 0.15, x + 0.15, mn2.bottom + 0.23)
+    via1(top, x, vrst_y)
     box(top, METAL1, mn2.left, mn2.top - 0.23, mn2.right, mn2.top + 0.3)
+    box(top, METAL1, x - 0.15, mn2.top, x + 0.15, mn2.top + 0.3)
     via1(top, x, mn2.top + 0.12)
-    box(top, METAL2, x - 0.1, middle - 0.105, x + 0.1, mn2.top + 0.27)
+    via2_at(x, mn2.top + 0.12)
+    via2_at(x, middle)
+    box(top, METAL3, x - 0.1, middle, x + 0.1, mn2.top + 0.12)
+
+    # MN0G, a diode of ISFET halves' density that sets MSH's current, from VRST to the floor
+    mng, mng_left, mng_right, mng_gate = upright("nmos", 4, 1, 15.0, 3.0)
+    gate = pad_below(mng, mng_gate)
+    box(top, METAL1, gate[0], gate[1], mng_right[1], gate[3])
+    box(top, METAL1, mng_right[0], gate[1], mng_right[1], mng.bottom)
+    vrst_end = (gate[0] + gate[2]) / 2
+    via1(top, vrst_end, vrst_y)
+    port(top, "VRST", vrst_x - 0.15, vrst_y - 0.105, msh_vrst_x + 0.1, vrst_y + 0.105, METAL2)
+    box(top, METAL1, mng_left[0], mng.top, mng_left[1], mng.top + 0.45)
+    box(top, METAL1, mng_left[0], mng.top + 0.25, floor_x + 0.2, mng.top + 0.45)
+    via1(top, floor_x, mng.top + 0.35)
+    via2_at(floor_x, mng.top + 0.35)
+
+    # floor sink and its bias diode, sources on VSS
+    sink_y = 10.0
+    mnb, mnb_left, mnb_right, mnb_gate = upright("nmos", 1, 2, 1.0, sink_y)
+    mnk, mnk_left, mnk_right, mnk_gate = upright("nmos", 3, 2, 5.0, sink_y)
+    nb_pad = pad_below(mnb, mnb_gate)
+    sink_pad = pad_below(mnk, mnk_gate)
+    box(top, METAL1, nb_pad[0], nb_pad[1], sink_pad[2], nb_pad[3])
+    box(top, METAL1, mnb_right[0], nb_pad[1], mnb_right[1], mnb.top + 0.6)
+    vss_y = 10.5
+    for strip in (mnb_left, mnk_left):
+        via1(top, (strip[0] + strip[1]) / 2, vss_y)
+    box(top, METAL2, vss_x, vss_y - 0.1, (mnk_left[0] + mnk_left[1]) / 2, vss_y + 0.1)
+    floor_line = 12.8
+    x = (mnk_right[0] + mnk_right[1]) / 2
+    via1(top, x, floor_line)
+    box(top, METAL2, x, floor_line - 0.1, floor_x, floor_line + 0.1)
+    via2_at(floor_x, floor_line)
+    box(top, METAL3, floor_x - 0.1, floor_y, floor_x + 0.1, floor_line)
+    nb_line = 11.45
+    x = (mnb_right[0] + mnb_right[1]) / 2
+    via1(top, x, nb_line)
+
+    # PMOS diode stack of the floor and the sink's bias source, in one n-well on VDD
+    stack_y = 15.0
+    stack = [upright("pmos", 4.5, 0.5, x, stack_y) for x in (9.0, 11.4, 13.8)]
+    for active, left_strip, right_strip, gate_span in stack:
+        pad = pad_below(active, gate_span)
+        box(top, METAL1, pad[0], pad[1], right_strip[1], pad[3])
+        box(top, METAL1, right_strip[0], pad[1], right_strip[1], active.bottom)
+    for (active, _, right_strip, _), (_, next_left, _, _) in zip(stack, stack[1:]):
+        box(top, METAL1, right_strip[0], active.top, next_left[1], active.top + 0.36)
+        box(top, METAL1, right_strip[0], active.top - 0.1, right_strip[1], active.top + 0.36)
+        box(top, METAL1, next_left[0], active.top - 0.1, next_left[1], active.top + 0.36)
+    active, _, right_strip, _ = stack[2]
+    x = (right_strip[0] + right_strip[1]) / 2
+    via1(top, x, active.bottom + 1.0)
+    box(top, METAL2, x - 0.1, floor_line, x + 0.1, active.bottom + 1.0)
+    bias_y = 21.0
+    mpb, mpb_left, mpb_right, mpb_gate = upright("pmos", 0.15, 20, 0.0, bias_y)
+    bias_pad = pad_below(pya.DBox(mpb.left, mpb.bottom + 0.02, mpb.right, mpb.top), mpb_gate, 1.5)
+    via1(top, 1.5, (bias_pad[1] + bias_pad[3]) / 2)
+    box(top, METAL2, vss_x - 0.1, 20.52, 1.5, 20.72)
+    x = (mpb_right[0] + mpb_right[1]) / 2
+    via1(top, x, bias_y + 0.15)
+    box(top, METAL2, x - 0.1, nb_line - 0.1, x + 0.1, bias_y + 0.15)
+    box(top, METAL2, (mnb_right[0] + mnb_right[1]) / 2 - 0.1, nb_line - 0.1, x + 0.1, nb_line + 0.1)
+    box(top, NWELL, -0.6, 14.0, 21.2, 21.9)
+    tie = layout.create_cell("ntap1", "SG13_dev", {"w": "2u", "l": "0.6u"})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(17.0, 17.0))))
+
+    # VDD rail: the stack's top, MPB, MSH, the n-well tie and, on Metal4, the replica's select copy
+    rail = (-1.3, 22.2, 21.1, 22.7)
+    port(top, "VDD", *rail)
+    box(top, METAL1, msh_left[0], msh.top - 0.1, msh_left[1], rail[1])
+    active, left_strip, _, _ = stack[0]
+    box(top, METAL1, left_strip[0], active.top - 0.1, left_strip[1], rail[1])
+    box(top, METAL1, 17.0, 17.0, 17.6, rail[1])
+    via1(top, vdd_gate_x, 22.45)
+    via2_at(vdd_gate_x, 22.45)
+    via3_at(vdd_gate_x, 22.45)
+    box(top, METAL4, vdd_gate_x - 0.1, select_y, vdd_gate_x + 0.1, 22.45)
 
     # floating-gate MIM, top plate up from the PLATE line, bottom plate down to the tie rail
     mim = layout.create_cell("cmim", "SG13_dev", {"w": "5.2u", "l": "5.2u"})
@@ -308,8 +454,8 @@ def draw_pixel_replica(layout):
     box(top, TOP_METAL1, plate_x - 0.82, middle - 0.82, mim_x + 1.0, middle + 0.82)
     to_bottom = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal1", "t_layer": "Metal5",
                                                             "vn_columns": 2, "vn_rows": 2})
-    top.insert(pya.DCellInstArray(to_bottom.cell_index(), pya.DTrans(pya.DVector(mim_x + 1.0, -2.75))))
-    box(top, METAL5, mim_x + 0.65, -3.06, mim_x + 1.35, mim_y - 0.5)
+    top.insert(pya.DCellInstArray(to_bottom.cell_index(), pya.DTrans(pya.DVector(mim_x + 1.0, -3.35))))
+    box(top, METAL5, mim_x + 0.65, -3.66, mim_x + 1.35, mim_y - 0.5)
 
     return top
 
