@@ -365,3 +365,56 @@ Flow broke under make -j
     inherited the job server and ran its steps in parallel, so the floorplan
     step found no rule for its SDC and the flow stopped at once. The flow
     script now starts ORFS without the outer make's MAKEFLAGS.
+
+Floating gate lost a pH change within 1 ms
+    The hold bench (extracted pixel, integrator in precharge, steps of
+    +0.25 and -0.25 pH, FG read 5 us and 1 ms after each) kept 0.528 and
+    1.390 of the two steps at tt, 0.779 and 1.182 at ss, and 0.007 and 0.096
+    at ff, 70 C. The 1u/4u ISFET's gate current, 116 to 141 fA at tt, drifted
+    FG down 1.5 mV/ms, and at ff MN2, off with FG at 98 mV, pulled FG back
+    to VRST with a time constant of 0.34 ms. The attempts below are from the
+    hold bench on the schematic (signoff sim with --schematic).
+
+Hold, first attempt: 4u/1u ISFET
+    Two 2u/1u halves cut the gate current to 7 to 15 fA at tt and 5 to 6 fA
+    at ss, which kept 0.943 and 1.028 at tt and 0.977 and 1.020 at ss. The
+    lower V_GS put FG at 44 mV at ff, where both steps decayed to VRST within
+    1 ms (-0.56 and 0.49, a net FG current of 401 fA).
+
+Hold, second attempt: a source floor
+    Three PMOS diodes from VDD into a sink hold the ISFET sources at 0.26 to
+    0.34 V at ff and only a few mV at tt and ss, so FG sits above 0.3 V where
+    MN2 needs it and nowhere else. At ff the decay slowed to 33 ms, but FG
+    drifted 1.3 mV/ms: the raised source adds gate-to-bulk current to the
+    ISFET's 45 fA, and MN2's drain overlap tunnels another 36 fA out of FG
+    at 0.4 V (next entry). The steps kept 0.940 and 1.046 at tt, 0.978 and
+    1.018 at ss and 0.652 and 1.290 at ff. A first draft also had the ISFET
+    bodies on the floor, which the p-substrate cannot give.
+
+MN2 leaks through its drain overlap
+    With FG at 0.4 V and RST at 0 V, MN2 (0.15u/0.13u) passes 36 fA from
+    its drain into its gate at ff, 70 C, even at V_DS = 0 (9 fA at 0.2 V,
+    3 fA at 0.1 V). This is the "about 0.3 pS from 0.4 V up" of the switch
+    measurements, and it sets a ceiling on the FG level that the channel's
+    off conductance sets a floor to.
+
+Hold, third attempt: a longer replica cascode
+    MCR at 0.5u/8u put COL 65 mV above FG at ff, so the ISFET's drain
+    overlap current into FG began to cancel the leaks out of it (0.722 and
+    1.211 at ff), but the pixel then ran at a larger V_DS than the replica
+    and the current ratio rose to 1.146 at ff against 1.08.
+
+Level shift in strong inversion grew at ss
+    The replica's gate was moved off its drain by MSH, a copy of MCR at a
+    higher density fed by MN0G. As 0.15u/30u, MSH ran in strong inversion
+    and the shift was 174 mV at ff and 181 mV at ss, where it costs headroom.
+    At 0.3u/20u it is 106 to 113 mV at every corner, the floor's PMOS at
+    4.5u/0.5u put FG at 0.33 V at ff, and the steps kept 0.957 and 0.961 at
+    ff (net FG current +11.7 and -10.8 fA), 0.972 and 1.008 at tt and 0.984
+    and 1.012 at ss, the design as drawn.
+
+Hold deck lost its first run's results
+    A vector made with let belongs to the plot of the analysis before it,
+    so after reset and a second transient the first step's values were no
+    longer visible and every ratio was void. The deck keeps them in set
+    variables.

@@ -345,8 +345,8 @@ def draw_pixel_replica(layout):
 
     # level shift MSH, long and narrow, gate on VCAS, from VDD to VRST
     msh_y = 8.0
-    msh, msh_left, msh_right, msh_gate = upright("nmos", 0.3, 20, 0.0, msh_y)
-    gate = pad_below(msh, msh_gate)
+    msh, msh_left, msh_right, msh_gate = upright("nmos", 0.3, 26, 0.0, msh_y)
+    gate = pad_below(msh, msh_gate, 10.34)
     vcas_x = (gate[0] + gate[2]) / 2
     box(top, METAL1, mcr_right[0], mcr.top + 0.4, vcas_x + 0.18, mcr.top + 0.6)
     box(top, METAL1, vcas_x - 0.18, mcr.top + 0.4, vcas_x + 0.18, gate[3])
