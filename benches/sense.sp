@@ -83,6 +83,17 @@ let fg_release_mv = (fg_released - fg_reset) * 1000
 let col_offset_mv = (col_700 - vrst_700) * 1000
 let coupling = (fg_cal1 - fg_cal0) / 0.01
 let vrst_mv = vrst_700 * 1000
+
+* cascode headroom at its lowest in the pH 6.75 frame, carried to code 245 through N0's drop per
+* volt of N1 and the follower's gain
+let n0_headroom = v(xintegrator.n0) - v(col)
+meas tran n0_col_675 min n0_headroom from=1700n to=2990n
+meas tran n0_675 min v(xintegrator.n0) from=1700n to=2990n
+let follower_gain = (vs_725 - vs_675) / (n1_725 - n1_675)
+let n0_per_n1 = (vdd_700 - n0_675) / (vdd_700 - n1_675)
+let n0_col_245_mv = (n0_col_675 - (245 - code_675) * lsb / follower_gain * n0_per_n1) * 1000
+let n0_col_675_mv = n0_col_675 * 1000
+
 echo "sens_mv_per_ph = $&sens_mv_per_ph"
 echo "dv1_mv = $&dv1_mv"
 echo "fg_release_mv = $&fg_release_mv"
@@ -97,5 +108,7 @@ echo "step_min_codes = $&step_min_codes"
 echo "in_window = $&in_window"
 echo "ph_acid_limit = $&ph_acid_limit"
 echo "ph_base_limit = $&ph_base_limit"
+echo "n0_col_675_mv = $&n0_col_675_mv"
+echo "n0_col_245_mv = $&n0_col_245_mv"
 .endc
 .end

@@ -27,9 +27,10 @@ XMN0RA dr VRST srcr VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMN0RB dr VRST srcr VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * level shift
-* VRST sits 106 to 113 mV below the replica's drain, so pixel and replica both run with V_DS near
-* 0.17 V at ff, 70 C, and the drain's overlap current into FG cancels MN2's overlap current out of it.
-* MSH is long and narrow for a V_GS well above MCR's at the same current.
+* VRST sits 117 to 134 mV below the replica's drain (ss to ff), so pixel and replica both run with
+* V_DS near 0.2 V at ff, 70 C, and the pixel drain's overlap current into FG cancels MN2's overlap
+* current out of it there. MSH is long and narrow for a V_GS well above MCR's at the same current;
+* its length trims the net FG current at ff (20u left -9 fA, 26u leaves +2 fA).
 XMSH VDD VCAS VRST VSS sg13_lv_nmos w=0.3u l=26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * MN0G sets MSH's current at the ISFET's own density, about I_REP
 XMN0G VRST VRST floor VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

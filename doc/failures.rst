@@ -394,9 +394,10 @@ Hold, second attempt: a source floor
 MN2 leaks through its drain overlap
     With FG at 0.4 V and RST at 0 V, MN2 (0.15u/0.13u) passes 36 fA from
     its drain into its gate at ff, 70 C, even at V_DS = 0 (9 fA at 0.2 V,
-    3 fA at 0.1 V). This is the "about 0.3 pS from 0.4 V up" of the switch
-    measurements, and it sets a ceiling on the FG level that the channel's
-    off conductance sets a floor to.
+    3 fA at 0.1 V), and its slope of 0.24 pS at 0.4 V is the off
+    conductance that the switch measurements found from 0.4 V up. It sets a
+    ceiling on the FG level, while the channel's off conductance sets a
+    floor under it.
 
 Hold, third attempt: a longer replica cascode
     MCR at 0.5u/8u put COL 65 mV above FG at ff, so the ISFET's drain
@@ -408,10 +409,13 @@ Level shift in strong inversion grew at ss
     The replica's gate was moved off its drain by MSH, a copy of MCR at a
     higher density fed by MN0G. As 0.15u/30u, MSH ran in strong inversion
     and the shift was 174 mV at ff and 181 mV at ss, where it costs headroom.
-    At 0.3u/20u it is 106 to 113 mV at every corner, the floor's PMOS at
-    4.5u/0.5u put FG at 0.33 V at ff, and the steps kept 0.957 and 0.961 at
-    ff (net FG current +11.7 and -10.8 fA), 0.972 and 1.008 at tt and 0.984
-    and 1.012 at ss, the design as drawn.
+    At 0.3u/20u it is 106 to 113 mV at every corner, and with the floor's
+    PMOS at 4.5u/0.5u FG sits at 0.33 V at ff. The schematic then kept 0.957
+    and 0.961 at ff, but the extracted cell kept 0.939 and 1.000 with a net
+    FG current of -18.3 fA, partly because MN2's drawn drain junction is
+    twice the hand-entered one (the schematic now carries the drawn areas). MSH at 0.3u/26u moved the symmetric part from -9 to
+    +2 fA, and the extracted cell keeps 0.961 and 0.975 at ff (+11.6 and
+    -7.6 fA), 0.976 and 1.007 at tt and 0.985 and 1.012 at ss.
 
 Hold deck lost its first run's results
     A vector made with let belongs to the plot of the analysis before it,
