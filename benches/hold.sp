@@ -118,6 +118,7 @@ echo "step_up_early_mv = $&step_up_early_mv"
 echo "step_down_early_mv = $&step_down_early_mv"
 echo "drift_mv_per_ms = $&drift_mv_per_ms"
 echo "signal_kept = $&signal_kept"
+echo "span_ms = $&span_ms"
 * The antisymmetric part decays as exp(-t/tau). It is only resolved between 0 and 1.
 if signal_kept > 0
   if signal_kept < 0.9999

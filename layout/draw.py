@@ -999,6 +999,10 @@ def draw_bias(layout):
     box(top, PSD, left, y_long - 0.18, right, columns[0][2].top + 0.65)
 
     for name, shape in [("IREF", iref), ("VBN", vbn), ("I_REP", i_rep), ("VDD", vdd), ("VSS", vss)]:
+        port(top, name, *shape)
+    return top
+
+
 def draw_ramp_gen(layout):
     top = layout.create_cell("ramp_gen")
     y_p = 9.2
