@@ -7,7 +7,8 @@ from beakion.measure import MeasureError, read_figures, run_text
 # the figures shown for each block's bench
 SHOWN = {
     "bias": ["irep_na", "irep_supply_pct"],
-    "sense": ["sens_mv_per_ph", "code_675", "code_700", "code_725", "step_min_codes"],
+    "sense": ["sens_mv_per_ph", "code_675", "code_700", "code_725", "step_min_codes", "n0_col_245_mv"],
+    "hold": ["retained_low", "retained_high", "current_up_fa", "current_down_fa", "fg_mv"],
     "integrator": ["dv1_mv", "n0_headroom_mv"],
     "follower": ["headroom_mv", "vgs_mv", "gain"],
     "ramp": ["ramp_lsb_mv", "ramp_inl_pct", "vr_span_v"],

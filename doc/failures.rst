@@ -417,6 +417,22 @@ Level shift in strong inversion grew at ss
     +2 fA, and the extracted cell keeps 0.961 and 0.975 at ff (+11.6 and
     -7.6 fA), 0.976 and 1.007 at tt and 0.985 and 1.012 at ss.
 
+Floor collapses at ff with a low supply
+    The floor is VDD less three PMOS V_SG, so at ff, 1.08 V, 70 C (a
+    crossing, not a sign-off corner) it falls with the supply and FG sits at
+    0.17 V. MN2 then leaks again, and the hold bench keeps only 0.573 and
+    0.878 of the two steps there (0.634 and 0.881 with wcs passives). A
+    floor referred to a voltage that does not follow VDD would cure it; it
+    is not built yet.
+
+Headroom at code 245 fell by 56 mV at ss
+    The level shift puts COL 118 mV above FG at ss instead of 13 mV, and the
+    4u/1u ISFET's lower V_GS gives back 44 mV of it, so COL sits 61 mV
+    higher (0.32 V). The sense bench carries N0's lowest
+    point at pH 6.75 to code 245: N0 - COL is 152 mV at ss (208 mV with the
+    earlier pixel) and 15 mV at ss with bcs passives (71 mV before), against
+    the 150 mV that keeps MC saturated.
+
 Hold deck lost its first run's results
     A vector made with let belongs to the plot of the analysis before it,
     so after reset and a second transient the first step's values were no

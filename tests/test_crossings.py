@@ -52,3 +52,17 @@ def test_post_script_figures_count(tmp_path):
     post = tmp_path / "column@ff_1p08V_70C" / "spec" / "column" / "ff_1p08V_70C" / "post.log"
     post.write_text("code_675 = 204\ncode_700 = 186\ncode_725 = 170\nstep_min_codes = 16\n")
     assert crossings.figures(tmp_path, "column", "ff_1p08V_70C")["step_min_codes"] == 16
+
+
+def test_hold_figures_keep_their_signs(tmp_path):
+    text = "retained_low = 0.573\nretained_high = 0.878\ncurrent_up_fa = 128.3\ncurrent_down_fa = -36.4\nfg_mv = 170\n"
+    write_run(tmp_path, "hold", "ff_1p08V_70C", text)
+    shown = crossings.figures(tmp_path, "hold", "ff_1p08V_70C")
+    assert shown["current_down_fa"] == -36.4
+    assert shown["retained_low"] < shown["retained_high"]
+
+
+def test_hold_without_its_currents_fails(tmp_path):
+    write_run(tmp_path, "hold", "ff_1p08V_70C", "retained_low = 0.573\nretained_high = 0.878\n")
+    with pytest.raises(MeasureError):
+        crossings.figures(tmp_path, "hold", "ff_1p08V_70C")

@@ -34,14 +34,14 @@ names the run that made it. The limits in the first table are the specification'
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 151.9 / 132.6 / 174.8 mV/pH | tt / ss / ff | extracted | `signoff run` |
+| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 165.3 / 148.9 / 180.9 mV/pH | tt / ss / ff | extracted | `signoff sim`, sense |
 | sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.4% (30 samples) | tt | extracted | `signoff run` |
 | sensitivity, stretch | at least 150 mV/pH | 151.9 mV/pH | tt | extracted | `signoff run` |
 | whole column at typical, smallest step | at least 15 codes | 17 (codes 204, 185, 168) | tt | extracted | `signoff run` |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 17 / 18 / 16 | tt / ss / ff | extracted | `signoff run` |
-| whole column, lowest code | at least 10 | 168 / 170 / 167 | tt / ss / ff | extracted | `signoff run` |
-| whole column, highest code | at most 245 | 204 / 207 / 202 | tt / ss / ff | extracted | `signoff run` |
-| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0047 mV | ff, 70 C | extracted | `signoff run` |
+| whole column after trapped charge and reset, smallest step | at least 15 codes | 19 / 17 | ss / ff | extracted | `signoff sim`, column |
+| whole column, lowest code | at least 10 | 178 / 168 | ss / ff | extracted | `signoff sim`, column |
+| whole column, highest code | at most 245 | 218 / 203 | ss / ff | extracted | `signoff sim`, column |
+| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.006 mV | ff, 70 C | extracted | `signoff sim`, droop |
 | column power converting every 1.6 us | at most 70 uW | 63.7 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
 | column power, stretch | at most 30 uW | 63.7 uW, unmet | tt | as above | `signoff run` |
 | input-referred noise of a reading | at most 0.015 pH rms | 0.0093 pH rms | tt | estimate from .noise, extracted | `signoff run` |
@@ -59,18 +59,26 @@ The project's own rows, with limits of our own:
 | comparator_errors: wrong decisions on a +-1 mV pattern through the followers at the ramp levels of codes 10, 128 and 245 | 0 | 0 / 0 / 1, unmet and listed | tt / ss / ff | extracted | `signoff run` |
 | reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 15.0 codes, unmet | tt | extracted | `signoff run` |
 | code_window_yield (stretch): share of samples with pH 6.75 to 7.25 inside codes 10 to 245, steps of 15 | 1 | 1.0 (30 samples); 0.98 of 300 | tt | extracted | `signoff run`; `make window-yield` |
-| pixel_replica current_ratio: pixel current over I_REP | 0.92 to 1.08 | 1.011 / 1.008 / 1.035 | tt / ss / ff | extracted | `signoff run signoff/pixel_replica.toml` |
+| pixel_replica current_ratio: pixel current over I_REP | 0.92 to 1.08 | 1.018 / 1.012 / 1.025 | tt / ss / ff | extracted | `signoff run signoff/pixel_replica.toml` |
+| hold_retained_low: the lower of the two FG steps kept 1 ms after +-0.25 pH | at least 0.9 | 0.976 / 0.985 / 0.961 | tt / ss / ff | extracted | `signoff sim`, hold |
+| hold_retained_high: the higher of the two | at most 1.1 | 1.007 / 1.012 / 0.975 | tt / ss / ff | extracted | `signoff sim`, hold |
+| shift_phase_margin: the level-shift loop, from VRST's step response | at least 45 degrees | 76 / 76 / 76 (no overshoot) | tt / ss / ff | extracted | `signoff sim`, shift |
 | integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
 | follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
 | comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
 
 Every drawn cell passes DRC, LVS and its own row in its own configuration (areas: pixel_replica
-180 um2, integrator 163 um2, follower 207 um2, comparator 215 um2). The comparator's row at the
+738 um2, integrator 163 um2, follower 207 um2, comparator 215 um2). The comparator's row at the
 column's ramp levels misses by one decision at ff with the drawn cell (signoff/pending gives the
 four attempts); each such error moves a code by one at most, and the whole column's rows are met with
 the drawn comparator.
 
-Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it.
+Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it,
+except pixel_replica's, which is from the redrawn cell. Rows whose run is `signoff sim` were rerun one
+bench at one corner on the redrawn pixel_replica (4u/1u ISFET with its floor and level shift), with
+`signoff sim signoff/beakion.toml BENCH --corner NAME`; the other rows are from the earlier pixel
+(1u/4u, no floor) and were not rerun on the new one, which includes the mismatch rows, the column at
+tt, the noise and the model.
 The codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
 after reset, estimated from .noise runs plus kT/C and the discharge current; the error budget in the
 datasheet lists its terms in pH at each corner (`make budget`). The model's figures come from the
@@ -135,12 +143,23 @@ the transistor count, so by that estimate it would not fit in CI's time.
 
 ## Design
 
-The pixel ISFET (1u/4u, 40 fF of MIM on its floating gate) runs near 28 nA in weak inversion. Its drain
+The pixel ISFET (4u/1u, 40 fF of MIM on its floating gate) runs near 28 nA in weak inversion. Its drain
 is held one V_GS below VCAS by the cascode MC, so the floating gate sees no drain swing. The replica
-is a diode-connected copy of the ISFET and MC, fed with I_REP = 30 nA from the bias mirror, and
-gives the reset level VRST. The pixel and its replica are one cell, pixel_replica, with each ISFET
-drawn as two 0.5u/4u halves in one row (dummy, pixel, replica, replica, pixel, dummy). C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
-so N1 falls about 0.37 V at pH 7.0 and typical, and pH moves it by about 150 mV/pH.
+is a copy of the ISFET and MC, fed with I_REP = 30 nA from the bias mirror, and gives the reset level
+VRST. The replica's gate is taken from its drain through a level shift (MSH, 117 to 134 mV), so COL
+sits that far above FG and pixel and replica both run at a V_DS near 0.2 V at ff, 70 C. The sources of
+both ISFETs sit on a floor made of three PMOS diodes from VDD, which lifts them by 0.26 V at ff,
+70 C and by only 6 to 27 mV at ss and tt. The floor puts FG at 0.33 V at ff, where the reset switch
+MN2 is hard off, and the level shift lets the pixel drain's overlap current into FG cancel MN2's
+overlap current out of it. The pixel and its replica are one cell, pixel_replica, with each ISFET
+drawn as two 2u/1u halves in one row (dummy, pixel, replica, replica, pixel, dummy). C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
+so N1 falls about 0.40 V at pH 7.0 and typical, and pH moves it by about 165 mV/pH.
+
+A pH change is read against the reset at the start of a flow, so FG must keep it between resets. The
+hold bench steps the pH by +0.25 and -0.25 after a reset and reads FG 5 us and 1 ms later; the net
+FG current stays within 12 fA at every corner, which keeps 96 to 101% of a step after 1 ms. A hold
+through a whole flow of a second or more is out of reach on sg13_lv, because it would need about
+11 aA of net FG current, so a flow is read in windows of a few ms after a reset.
 
 The ramp is a 100 nA sink into 227 fF of MIM, started from VDD, so the code is ratiometric in the two
 currents, which both come from IREF. Signal and ramp pass through identical NMOS followers into a
