@@ -244,9 +244,12 @@ def fg_leak_parameters(run, vdd, fg_release, spread=10e-3):
     working level, and the current into FG is read on each flat part. The line through the three
     gives the current at the released level and the conductance as minus its slope."""
     offsets = (fg_release - spread, fg_release, fg_release + spread)
-    dwell = 1e-6
+    # The pixel's source floor and the replica's level shift settle for some 10 us after each
+    # step, and their coupling into FG reads as a current of a few pA, so each level is held for
+    # 30 us and read over its last third.
+    dwell = 30e-6
     levels = staircase(offsets, 0, dwell)
-    measures = "\n".join(f"meas tran current_{k} avg i(vfg) from={(k + 0.5) * dwell:.4e} to={(k + 1) * dwell:.4e}"
+    measures = "\n".join(f"meas tran current_{k} avg i(vfg) from={(k + 2 / 3) * dwell:.4e} to={(k + 1) * dwell:.4e}"
                          for k in range(len(offsets)))
     # The leak is tens of aA to a few hundred fA, so gmin sits far below it. An abstol as low
     # stopped the run with a time step too small on the forcing source's branch.
@@ -258,7 +261,7 @@ Vfg plate fg_level PWL({levels})
 .control
 set num_threads=1
 save i(vfg)
-tran 1n {len(offsets) * dwell:.4e}
+tran 10n {len(offsets) * dwell:.4e}
 {measures}
 .endc""", [f"current_{k}" for k in range(len(offsets))])
     currents = [figures[f"current_{k}"] for k in range(len(offsets))]
