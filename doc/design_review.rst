@@ -308,3 +308,102 @@ Findings met while building the model, the logic flow and the budget
      - project row comparator_errors (0 / 0 / 1 with the drawn cell, listed
        in signoff/pending)
      - yes
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification met, the column was reviewed once more
+against its clean-clone run, against cases run outside the project, and by one
+reviewer who read the plan for the hold and the last two layouts. The hold
+figures below are from the hold bench on the extracted cells unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R5.1
+     - The FG did not keep a pH change: 1 ms after a 0.25 pH step it had
+       kept 0.53 and 1.39 of the two signs at tt and 0.007 and 0.096 at ff,
+       70 C, from the 1u/4u ISFET's gate current (about 0.12 pA) and MN2's
+       pull back to VRST (0.34 ms at ff). The droop row saw neither.
+     - high
+     - 4u/1u ISFET (two 2u/1u halves), a source floor of three PMOS diodes
+       from VDD that lifts FG to 0.33 V at ff only, and the replica's gate
+       taken 117 to 134 mV below its drain. Kept 0.97 to 1.01 at tt, 0.98 to
+       1.01 at ss and 0.96 to 0.98 at ff.
+     - hold bench, rows hold_retained_low and hold_retained_high at every
+       corner
+     - yes
+   * - R5.2
+     - The valid reading time came from the droop at constant pH, so at ff
+       it missed MN2's decay.
+     - medium
+     - The error budget takes drift and decay (both signs) from the hold
+       bench and solves for the time at which the worse sign moves a reading
+       by its rms noise.
+     - make budget (model/budget.py), the datasheet
+     - yes
+   * - R5.3
+     - A shorter, wider ISFET desaturates at ff, because the cascode copy put
+       the pixel's V_DS at its own V_GS (about 3.4 U_T).
+     - high
+     - The level shift MSH puts the replica's drain, and with it COL, 117 to
+       134 mV above its gate, so both ISFETs run near 0.2 V at ff, 70 C.
+     - sensitivity and column_step rows at ff; pixel_replica current_ratio
+     - yes
+   * - R5.4
+     - A lower V_GS also lowers FG at ff and turns MN2 further on (FG at
+       44 mV at ff with the 4u/1u ISFET alone).
+     - high
+     - The floor sets the FG level at ff, and fg_droop and the hold rows are
+       judged on the final pair.
+     - rows fg_droop, hold_retained_low and hold_retained_high
+     - yes
+   * - R5.5
+     - Raising the FG level costs headroom at ss.
+     - medium
+     - The floor lifts nothing at ss (6 mV) and the shorter ISFET's lower
+       V_GS offsets the level shift, so COL stays where it was. N0 - COL at
+       code 245 is 152 mV at ss, but 15 mV at ss with bcs passives and
+       1.08 V and negative at ff, 1.08 V, 70 C, against 150 mV; listed in
+       signoff/pending.
+     - sense bench (n0_col_245_mv) at the corners and the crossings
+     - yes
+   * - R5.6
+     - A one-sided step hid the drift against the decay, and a +3 sigma MN2
+       leaks about eight times more.
+     - medium
+     - Steps of both signs; net FG current 2 to 12 fA; MN2 off with FG at
+       0.33 V at ff holds FG for about 40 ms at +3 sigma.
+     - hold bench
+     - yes
+   * - R5.7
+     - No hold on sg13_lv serves a whole flow: 1 s within one reading's noise
+       needs about 11 aA and a 30 s time constant.
+     - high
+     - The datasheet states the valid reading time per corner from the hold
+       bench and that a flow is read in windows of a few ms after a reset.
+     - the datasheet; make budget
+     - yes
+   * - R5.8
+     - ngspice's default gmin hides or invents a floating node's leak.
+     - medium
+     - The hold bench sets gmin to 1e-16 S and the model bench's FG leak run
+       to 1e-20 S, each with its reason.
+     - hold bench; model bench
+     - yes
+   * - R5.9
+     - make typical failed on a fresh clone, because it did not build the
+       drawn cells that the models configuration simulates.
+     - medium
+     - The target builds the layouts, and make test runs it beside the
+       configurations, so CI runs both README commands.
+     - .ci/run (make test)
+     - yes

@@ -12,7 +12,7 @@ from beakion import measure, model_bench  # noqa: E402
 
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C"]
 CONFIG = "signoff/beakion.toml"
-COMMAND = "python3 model/hold_record.py"
+COMMAND = "make hold-record (model/hold_record.py)"
 FRAME_MS = 1.6e-3
 CONVERSIONS = 6250  # 10 ms
 STEP_AT = 9  # the step reaches the tenth conversion, about 16 us after the first
