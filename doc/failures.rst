@@ -471,3 +471,14 @@ Hold deck lost its first run's results
     so after reset and a second transient the first step's values were no
     longer visible and every ratio was void. The deck keeps them in set
     variables.
+
+FG leak of the model bench read while the floor settled
+    The model bench's first FG leak run forced FG 10 mV either side of its
+    released level for 1 us each and read -1.5 pA and 105 pS at tt, against
+    the hold bench's -5 fA and a 100 ms decay. The pixel's source floor and
+    the replica's level shift settle for some 10 us after each FG step, and
+    their coupling into FG reads as current. Each level is now held for
+    30 us and read over its last third (-4.6 fA and 0.81 pS at tt, the same
+    to 0.05 fA with 60 us). An abstol of 1e-20 beside the low gmin stopped
+    the run with a time step too small on the forcing source's branch, so
+    the run keeps ngspice's abstol.
