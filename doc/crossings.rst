@@ -69,8 +69,8 @@ by ``python3 -m beakion.crossings build/crossings`` from that run's logs. The
 sense and hold rows come from a later run on the redrawn pixel_replica (4u/1u
 ISFET with its source floor and level shift), one ``signoff sim`` at a time; the
 hold bench was not run at ss_1p08V_0C here, because that is a sign-off corner.
-The other blocks contain no pixel, so their rows still stand, while the column
-row is from the earlier pixel. The sense bench's codes are estimates from the
+The column row is from the redrawn pixel too (36 minutes); the other blocks
+contain no pixel, so their rows still stand. The sense bench's codes are estimates from the
 ramp follower's own levels; the column bench's are the logic's. n0_col_245_mv
 is N0 - COL at its lowest in the pH 6.75 frame, carried to code 245.
 
@@ -104,7 +104,7 @@ is N0 - COL at its lowest in the pH 6.75 frame, carried to code 245.
      - irep_na 28.67, irep_supply_pct 0.4111
    * - column
      - ff_1p08V_70C
-     - code_675 204, code_700 186, code_725 170, step_min_codes 16
+     - code_675 205, code_700 188, code_725 172, step_min_codes 16
    * - comparator
      - ff_1p08V_70C
      - input_10_mv 835.7, input_245_mv 368.1, errors 0, decide_ns 0.9216
@@ -246,6 +246,6 @@ the hold at ff with a low supply. The smallest margins are these:
 - The follower's headroom (V_GS plus its sink's knee) is at most 393 mV at ss,
   0 C, against the 500 mV that DR10 allows.
 - The lowest sensitivity is 145.6 mV/pH at ff, wcs, 1.08 V, 70 C.
-- The whole column at ff, 1.08 V, 70 C read codes 204, 186 and 170 for pH
-  6.75, 7.0 and 7.25 with the earlier pixel, a smallest step of 16 codes
-  against 15.
+- The whole column at ff, 1.08 V, 70 C read codes 205, 188 and 172 for pH
+  6.75, 7.0 and 7.25, a smallest step of 16 codes against 15 (204, 186 and
+  170 with the earlier pixel).

@@ -141,6 +141,11 @@ The power bench simulates the Yosys netlist of column_ctrl, not the routed one: 
 295 cells (the flow run of the last CI) against the 130 of the Yosys netlist, and the bench's time grows with
 the transistor count, so by that estimate it would not fit in CI's time.
 
+With the redrawn pixel_replica (floor and level shift) the column bench took 39 minutes at ss and at
+ff, two runs at a time on this machine, against 20 to 22 before, so the next clean-clone CI run is
+expected to take about 40 minutes; it has not been run. The hold and level-shift benches take under a
+minute a corner.
+
 ## Design
 
 The pixel ISFET (4u/1u, 40 fF of MIM on its floating gate) runs near 28 nA in weak inversion. Its drain
