@@ -42,8 +42,8 @@ names the run that made it. The limits in the first table are the specification'
 | whole column, lowest code | at least 10 | 178 / 168 | ss / ff | extracted | `signoff sim`, column |
 | whole column, highest code | at most 245 | 218 / 203 | ss / ff | extracted | `signoff sim`, column |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.006 mV | ff, 70 C | extracted | `signoff sim`, droop |
-| column power converting every 1.6 us | at most 70 uW | 63.7 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
-| column power, stretch | at most 30 uW | 63.7 uW, unmet | tt | as above | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff sim`, power |
+| column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff sim`, power |
 | input-referred noise of a reading | at most 0.015 pH rms | 0.0093 pH rms | tt | estimate from .noise, extracted | `signoff run` |
 | model against transistors on sensitivity | within 10% | 0.08 / 0.64 / 2.47% (model 152.0 / 131.8 / 179.1 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
 | logic bench around the model | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
@@ -142,8 +142,8 @@ The power bench simulates the Yosys netlist of column_ctrl, not the routed one: 
 the transistor count, so by that estimate it would not fit in CI's time.
 
 With the redrawn pixel_replica (floor and level shift) the column bench took 39 minutes at ss and at
-ff, two runs at a time on this machine, against 20 to 22 before, so the next clean-clone CI run is
-expected to take about 40 minutes; it has not been run. The hold and level-shift benches take under a
+ff, two runs at a time on this machine, against 20 to 22 before, and the power bench 51 minutes against 27 to 28, so the next clean-clone CI
+run is expected to take close to an hour; it has not been run. The hold and level-shift benches take under a
 minute a corner.
 
 ## Design
