@@ -482,3 +482,12 @@ FG leak of the model bench read while the floor settled
     to 0.05 fA with 60 us). An abstol of 1e-20 beside the low gmin stopped
     the run with a time step too small on the forcing source's branch, so
     the run keeps ngspice's abstol.
+
+Planted bias fault no longer caught by the sensitivity row
+    bias_two_units leaves one of the three I_REP units out of the bias
+    mirror, and the sensitivity row at ss caught it with the earlier pixel
+    (95.7 against 131.6 mV/pH). The hold's pixel reads 148.9 mV/pH at ss,
+    and the patched copy 107.7 mV/pH, above the 100 minimum, so the case
+    stays in and is listed as a miss. The same patch is planted a second
+    time against the bias cell's own irep_ratio row, which sees I_REP fall
+    to two thirds.
