@@ -32,8 +32,11 @@ set num_threads=1
 set wr_singlescale
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubled the run time here;
 * 7 is its usual value for the analog part. One ss run stopped with "timestep too small" near
-* cycle 255 of a conversion; with reltol=1e-4 the same run went through.
-option method=gear xtrtol=7 reltol=1e-4
+* cycle 255 of a conversion; with reltol=1e-4 the same run went through. With all six cells
+* extracted the ss and ff runs stopped the same way near cycle 194 of frame 5, where the ramp
+* crosses the signal, so a time point may take up to 50 Newton iterations (10 by default)
+* before its step is cut.
+option method=gear xtrtol=7 reltol=1e-4 itl4=50
 
 tran 1n 11.0u
 * t_trap is 1.1 us

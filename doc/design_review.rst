@@ -371,9 +371,10 @@ otherwise.
      - medium
      - The floor lifts nothing at ss (6 mV), and the shorter ISFET's lower
        V_GS gives back 44 mV of the 105 mV level shift, so COL sits 61 mV
-       higher at ss than before. N0 - COL at code 245 is 152 mV at ss, but
-       15 mV at ss with bcs passives and 1.08 V and negative at ff, 1.08 V,
-       70 C, against 150 mV; listed in signoff/pending.
+       higher at ss than before. N0 - COL at code 245 is 157 mV at ss, but
+       15 mV at ss with bcs passives and 1.08 V, -12 mV at ff, 1.32 V, 70 C
+       and negative at ff, 1.08 V, 70 C, against 150 mV; listed in
+       signoff/pending.
      - sense bench (n0_col_245_mv) at the corners and the crossings
      - yes
    * - R5.6
