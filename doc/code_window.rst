@@ -7,6 +7,11 @@ follower's. A higher pH leaves N1 nearer VDD and reads a lower code. The window
 is codes 10 to 245, and a reading is good when pH 6.75, 7.0 and 7.25 stay inside
 it with steps of at least 15 codes.
 
+The figures below were made with the earlier pixel (a 1u/4u ISFET, before the
+source floor and the level shift of the hold) and have not been repeated on the
+present one. The datasheet gives the present pixel's input range from the
+model's transfer curve, and its 30-sample yield from the clean-clone run.
+
 The sense bench turns every run into codes. It runs the ramp once through its
 own follower, takes the step from the follower's output between codes 10 and
 245, and reads each pH's code where that output meets the signal follower's.
@@ -45,9 +50,10 @@ extrapolated from the local steps on each side, so they are estimates.
      - pH 6.20
      - pH 9.46
 
-The acid side is the short one, because incorporation signals lower the pH. It
-cannot be widened by moving the reset level down alone: that needs a larger
-step per code, which shrinks the 15-code steps.
+The acid side is the short one, because the pixel current grows exponentially
+below the reset pH, so each 0.25 pH takes more codes than the last and the ramp's
+256 counts run out first there. It cannot be widened by moving the reset level
+down alone: that needs a larger step per code, which shrinks the 15-code steps.
 
 Yield under mismatch
 --------------------

@@ -12,10 +12,12 @@ ISFET Sensor in 65nm CMOS Technology" (Section II.B).
 
 The column contains the three-transistor pixel with its replica (the reset
 level), the bias mirror, the integration node, two identical source followers,
-the ramp generator, a StrongARM comparator and the sequencer column_ctrl. The
-pixel with its replica, the integration node, the follower and the comparator
-are drawn and extracted. The bias mirror and the ramp generator are simulated
-from their schematics.
+the ramp generator, a StrongARM comparator and the sequencer column_ctrl. All
+six analog blocks are drawn. The figures below come from a clean-clone run with
+all six extracted (capacitance only), except the whole column at ss and ff:
+there that run stopped with "timestep too small" at a ramp crossing, and those
+codes come from a run with the bias mirror and the ramp generator from their
+schematics, as the models configuration now simulates them.
 
 Pins
 ----
@@ -123,97 +125,91 @@ before the reset.
 Results
 -------
 
-Each figure names its run. "Extracted" means the drawn cells come from their
-extraction (capacitance only) and the bias mirror and ramp generator from their
-schematics; "schematic" means every block comes from its schematic. The
-``signoff run`` figures are from the clean-clone CI run of 2026-12-21; the
-schematic figures are from ``signoff sim signoff/beakion.toml BENCH
---schematic`` on the same day. Codes are for pH 6.75, 7.0 and 7.25 after a
-reset at pH 7.0 with the trapped-charge step applied before it.
+Every figure is from the clean-clone run of 2026-12-21 (``signoff run``)
+with all six analog blocks extracted, except the column codes at ss and ff
+(``signoff sim`` with the bias mirror and the ramp generator from their
+schematics). The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
+with the trapped-charge step applied before it.
+The schematic figures of earlier datasheets were made with the earlier pixel
+(a 1u/4u ISFET without the floor and the level shift) and have not been
+repeated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 10 25 25
+   :widths: 34 18 14 34
 
    * - Row
      - Limit
      - Corner
-     - Schematic
      - Extracted (``signoff run``)
    * - Sensitivity at N1, chord over pH 6.75 to 7.25
      - at least 100 mV/pH
      - tt / ss / ff
-     - 159.4 / 138.8 / 184.2 mV/pH
-     - 151.9 / 132.6 / 174.8 mV/pH
+     - 164.3 / 147.8 / 180.2 mV/pH
    * - Sensitivity spread under mismatch
      - at most 15%
      - tt
-     - not run
-     - 6.4% (30 samples); 6.6% of 300 (make window-yield)
+     - 6.7% (30 samples)
    * - Whole column, codes
      - 10 to 245, steps of at least 15
      - tt
-     - 212, 192, 173
-     - 204, 185, 168
+     - 211, 191, 173 (``make typical`` beside the run)
    * -
      -
      - ss
-     - 217, 197, 177
-     - 207, 188, 170
+     - no value: the run stopped at the ramp crossing of frame 5 (listed)
    * -
      -
      - ff
-     - 210, 190, 172
-     - 202, 183, 167
+     - no value: the run stopped at the ramp crossing of frame 5 (listed)
    * - FG droop over 20.8 us after reset
      - at most 0.3 mV
      - ff, 70 C
-     - 0.040 mV
-     - 0.0047 mV
+     - 0.0092 mV
+   * - FG step kept 1 ms after +-0.25 pH, lower / higher sign (our own rows)
+     - 0.9 to 1.1
+     - tt / ss / ff
+     - 0.977 / 1.006, 0.985 / 1.011, 0.959 / 0.977
    * - Column power, converting every 1.6 us
      - at most 70 uW
      - tt
-     - 60.8 uW
-     - 63.7 uW
+     - 64.5 uW
    * - Input-referred noise of a reading (estimate from .noise)
      - at most 0.015 pH rms
      - tt
-     - 0.0092 pH rms
-     - 0.0093 pH rms
+     - 0.0089 pH rms
    * - Comparator: wrong decisions on a +-1 mV pattern through the followers
        at the ramp levels of codes 10, 128 and 245 (a limit of our own)
      - 0
      - tt / ss / ff
-     - 0 / 0 / 0
      - 0 / 0 / 1, listed as open
    * - Model against transistors on sensitivity
      - within 10%
      - tt / ss / ff
-     - not run
-     - 0.08 / 0.64 / 2.47% (model 152.0 / 131.8 / 179.1 mV/pH)
+     - 3.8 / 6.7 / 0.9% (model 158.1 / 137.8 / 178.6 mV/pH)
    * - Logic bench around the model, reset test
      - 0 failures, 0 unknown outputs
      - RTL in Icarus
-     - not applicable
-     - 0 failures, 0 unknown outputs (``signoff run``)
+     - 0 failures, 0 unknown outputs
    * - column_ctrl routed at 200 MHz, 5% derate
      - 0 violations, slack at least 0 ns
      - slow and fast Liberty
-     - not applicable
-     - routed: 0 violations, worst setup slack +0.53 ns, worst hold slack +0.12 ns (``signoff run``)
+     - 0 violations, worst setup slack +0.53 ns, worst hold slack +0.12 ns
 
 The column power is simulated with column_ctrl as the Yosys netlist in kit
 transistors, not the routed one, because one conversion of its 1,672
-transistors already takes 27 minutes of CI.
+transistors already takes about 50 minutes of CI.
 
 Error budget
 ------------
 
 The error of one reading, one conversion less the baseline, comes from
-``make budget`` (model/budget.py), which runs the noise, sense and droop benches
-at each corner with the drawn cells extracted and takes the gain spread from the
-300-sample mismatch run of ``make window-yield``. Its record is budget.csv in
-this folder. Random terms are estimates from .noise runs, kT/C and the
+``make budget`` (model/budget.py), which runs the noise, sense and hold benches
+at each corner with all six cells extracted. Its gain spread was taken from a
+30-sample mismatch run of the sense bench at tt (``signoff sim`` with
+``--samples 30``, the sensitivity spread row's own samples), because the
+300-sample run of ``make window-yield`` was not repeated on the present pixel.
+Its record is budget.csv in this folder. Random terms are estimates from .noise runs, kT/C and the
 discharge current, referred to N1 and divided by the corner's sensitivity.
 
 .. list-table::
@@ -224,108 +220,188 @@ discharge current, referred to N1 and divided by the corner's sensitivity.
      - ss
      - ff
    * - Precharge, hold reset and sampling kT/C
-     - 0.0024
-     - 0.0025
-     - 0.0023
+     - 0.0022
+     - 0.0022
+     - 0.0022
    * - Discharge shot noise
-     - 0.0048
      - 0.0050
      - 0.0048
+     - 0.0084
    * - ISFET flicker
+     - 0.0014
      - 0.0009
-     - 0.0010
-     - 0.0009
+     - 0.0054
    * - Signal and ramp followers
-     - 0.0047
-     - 0.0048
-     - 0.0045
+     - 0.0043
+     - 0.0043
+     - 0.0044
    * - Comparator
-     - 0.0031
-     - 0.0037
-     - 0.0026
+     - 0.0029
+     - 0.0032
+     - 0.0025
    * - Ramp reset kT/C and ramp current
-     - 0.0031
-     - 0.0031
-     - 0.0031
+     - 0.0028
+     - 0.0028
+     - 0.0030
    * - Quantization
-     - 0.0040
+     - 0.0036
+     - 0.0034
      - 0.0039
-     - 0.0041
    * - Reading, in quadrature
-     - 0.0093
-     - 0.0097
-     - 0.0091
+     - 0.0089
+     - 0.0088
+     - 0.0124
    * - Sensitivity at N1 (mV/pH)
-     - 151.9
-     - 132.6
-     - 174.8
-   * - Gain spread under mismatch, sigma per pH of change (tt, 300 samples)
-     - 0.066
-     - 0.066
-     - 0.066
-   * - FG droop (pH per ms)
-     - 0.101
-     - 0.041
-     - 0.014
+     - 164.3
+     - 147.8
+     - 180.2
+   * - Gain spread under mismatch, sigma per pH of change (tt, 30 samples)
+     - 0.067
+     - 0.067
+     - 0.067
+   * - FG drift at constant pH (pH per ms)
+     - -0.0037
+     - -0.0032
+     - 0.0022
+   * - Decay time constant of a step (ms)
+     - 114
+     - 539
+     - 30
    * - Valid reading time after the release (us)
-     - 106
-     - 252
-     - 659
+     - 1544
+     - 2406
+     - 1225
    * - FG reset kT/C, removed by the baseline
-     - 0.0157
-     - 0.0159
-     - 0.0152
+     - 0.0154
+     - 0.0154
+     - 0.0153
    * - FG reset charge step, removed by the baseline
-     - 0.110
-     - 0.090
-     - 0.115
+     - 0.113
+     - 0.100
+     - 0.117
    * - Charge trapped after the release for one pH (fC)
-     - 1.19
-     - 1.15
-     - 1.28
+     - 1.22
+     - 1.22
+     - 1.26
 
 Offsets that the baseline removes, per flow: the FG reset's kT/C (about
-0.016 pH on 84 fF) and its charge step (1.2 to 1.9 mV on FG, 0.09 to 0.12 pH).
-Charge trapped on the FG after the release is not removed; 1.2 fC moves the
-reading by one pH.
+0.015 pH on 78 to 93 fF) and its charge step (0.10 to 0.12 pH). Charge trapped
+on the FG after the release is not removed; 1.2 fC moves the reading by one pH.
 
-The FG leaks (0.12 pA at tt), so a reading drifts from its baseline.
-The droop bench reads the leak over 20.8 us, and the budget takes the time at
-which the drift from the middle of the baseline equals the reading's rms noise
-as the end of the valid reading time. That is about 0.1 ms at tt, 0.25 ms at ss
-and 0.66 ms at ff. The drift is linear (in a copy of the droop deck run for 60 us at tt, the
-FG fell 0.088 mV in a straight line over 57.6 us), so a system that reads longer after a
-reset can fit it from two baselines or reset more often.
+At ff the reading's noise rises to 0.0124 pH, because the discharge shot noise
+and the ISFET flicker terms grow there (0.0084 and 0.0054 pH, against 0.0048 and
+0.0009 with the earlier pixel). The noise bench's terms were not split further,
+so which device of the present pixel adds them is not known. The noise row is
+judged at tt.
+
+Holding a reading
+-----------------
+
+pH is read as a change from the reset at the start of a flow, so the FG must
+keep a pH change between resets. Two things move it. The net current into FG is
+what is left of the ISFET's gate current, MN2's drain-overlap current and the
+pixel drain's overlap current into the gate, which the replica's level shift
+sets against each other. MN2's off conductance pulls FG back towards VRST, and
+the source floor keeps it small at ff by holding FG at 0.33 V there. The hold
+bench (``signoff run``, extracted) steps the pH by +0.25 and -0.25 after a
+reset and reads FG 5 us and 1 ms after each step. The valid reading time comes
+from ``make budget``: the time after the release at which a reading of a
+0.25 pH step, made just after the baseline, has moved by the reading's rms noise
+through drift and decay together, for the worse sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FG step kept after 1 ms, lower / higher sign
+     - Drift at constant pH
+     - Decay time constant
+     - Valid reading time after the release
+   * - tt, 1.2 V, 27 C
+     - 0.977 / 1.006
+     - -0.052 mV/ms
+     - 114 ms
+     - 1.54 ms
+   * - ss, 1.08 V, 0 C
+     - 0.985 / 1.011
+     - -0.042 mV/ms
+     - 539 ms
+     - 2.41 ms
+   * - ff, 1.32 V, 70 C
+     - 0.959 / 0.977
+     - +0.035 mV/ms
+     - 30 ms
+     - 1.23 ms
+
+A pH change cannot be held through a whole flow on sg13_lv. Within one
+reading's noise (about 0.13 mV on FG) a hold of 1 s needs a net FG current of
+about 11 aA and a decay time constant of about 30 s. The lowest lv gate current
+measured at 28 nA is 4 to 27 fA, and the net current here is 2 to 12 fA only
+because three currents of that size are set against each other. A flow is
+therefore read in windows of a few milliseconds after an FG reset, and a system
+that reads for longer must reset more often or fit the drift from two
+baselines. The column model's record of 10 ms after a reset is in "Hold of a
+reading in the column model".
+
+At ff, 1.08 V, 70 C, a crossing of the specification's ranges but not a
+sign-off corner, the floor falls with the supply (it is VDD less three PMOS
+V_SG), FG sits at 0.17 V and MN2 leaks again, so the FG keeps only 0.57 and
+0.88 of the two steps after 1 ms. That case is open in signoff/pending.
 
 Input range and code window
 ---------------------------
 
-After a reset at pH 7.0 the code falls as the pH rises, about 17 codes per
+After a reset at pH 7.0 the code falls as the pH rises, about 20 codes per
 0.25 pH near pH 7. The column model (``make transfer``, model/transfer.py, with
 each corner's parameters from the model bench's block runs on the extracted
-cells) gives this transfer curve from pH 4 to 10. Below pH 6.2 (tt), 6.25 (ss)
-and 6.15 (ff) no crossing occurs and the code saturates at 255. Codes 10 to 245
-hold from pH 6.30 (tt and ff) or 6.35 (ss) up to pH 10, where the code is still
-51 to 53: the pixel current falls exponentially, so N1 approaches VDD and the
-code approaches its floor slowly, and the basic end does not saturate within
-pH 10. The record is model_transfer.csv in this folder. The model's codes sit
-4, 7 and 2 codes below the transistors' at tt, ss and ff (the model bench
-prints both), so on transistors the acid end lies 0.03 to 0.1 pH higher. The
-window is asymmetric by design: incorporation signals lower the pH, and the
-acid side is the short one.
+cells) gives this transfer curve from pH 4 to 10. Its record is
+model_transfer.csv in this folder.
 
-Under mismatch, 294 of 300 samples of the sense bench at tt keep pH 6.75, 7.0
-and 7.25 inside codes 10 to 245 with steps of at least 15 (98.0%, ``make
-window-yield``); the reset-level code has a sigma of 15.6 codes. The misses are
-listed in "Code window and its yield".
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Acid end (code 245)
+     - No crossing (code 255) below
+     - Basic end
+   * - tt, 1.2 V, 27 C
+     - pH 6.40
+     - pH 6.25
+     - beyond pH 10 (code 50 there)
+   * - ss, 1.08 V, 0 C
+     - pH 6.45
+     - pH 6.30
+     - beyond pH 10 (code 52 there)
+   * - ff, 1.32 V, 70 C
+     - pH 6.35
+     - pH 6.20
+     - beyond pH 10 (code 53 there)
+
+The two ends are limited by different things. Towards the acid side the pixel
+current grows exponentially, so each 0.25 pH takes more codes than the last,
+and the ramp's 256 counts run out about 0.6 pH below the reset point. Towards
+the basic side the current falls exponentially, N1 approaches VDD less the
+switch pedestal, and the code approaches its floor slowly, so the window does
+not close within pH 10. The model's codes sit 10, 17 and 6 below the
+transistors' at tt, ss and ff (the model bench prints both), so on transistors
+the acid end lies about 0.1 to 0.2 pH higher than in the table.
+
+Under mismatch, with the earlier pixel (a 1u/4u ISFET, before the hold was
+built), 294 of 300 samples of the sense bench at tt kept pH 6.75, 7.0 and 7.25
+inside codes 10 to 245 with steps of at least 15 (98.0%, ``make
+window-yield``), and the reset-level code had a sigma of 15.6 codes; the misses
+are listed in "Code window and its yield". The 300-sample run has not been
+repeated on the present pixel. In the 30-sample run of the clean-clone CI at tt,
+27 of 30 samples (0.9) keep the three pH values inside the window with steps of
+at least 15 codes, and the reset-level code has a sigma of 15.0 codes.
 
 Passivation
 -----------
 
 The coupling of 0.308 sets the passivation capacitance. The FG carries the
-ISFET gate and a 40 fF MIM, 58.4 fF in all at tt on the extracted pixel (the
-sense bench's own AC step), so the passivation needs 58.4 fF x 0.308 / 0.692 =
-26.0 fF. At the reference paper's 0.026 fF/um2 (Section IV) that is about
+ISFET gate and a 40 fF MIM, 59.0 fF in all at tt on the extracted pixel (the
+sense bench's own calibration step), so the passivation needs 59.0 fF x 0.308 /
+0.692 = 26.3 fF. At the reference paper's 0.026 fF/um2 (Section IV) that is about
 1,000 um2, a sensing plate of about 32 um x 32 um, against the paper's 4.4 um
 pitch.
 
@@ -359,7 +435,7 @@ Layout
      - Area
      - Layout
    * - pixel_replica
-     - 180 um2
+     - 738 um2
      - .. image:: layout_pixel_replica.png
    * - integrator
      - 163 um2
@@ -370,3 +446,9 @@ Layout
    * - comparator
      - 215 um2
      - .. image:: layout_comparator.png
+   * - bias
+     - 1,139 um2
+     - .. image:: layout_bias.png
+   * - ramp_gen
+     - 289 um2
+     - .. image:: layout_ramp_gen.png

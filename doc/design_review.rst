@@ -397,7 +397,10 @@ otherwise.
      - ngspice's default gmin hides or invents a floating node's leak.
      - medium
      - The hold bench sets gmin to 1e-16 S and the model bench's FG leak run
-       to 1e-20 S, each with its reason.
+       to 1e-20 S, each with its reason. The droop, sense and column decks
+       still run with the default; the droop bench gave the same figure
+       both ways when it was checked, and the other two read FG for a few
+       microseconds only.
      - hold bench; model bench
      - yes
    * - R5.9

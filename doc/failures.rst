@@ -491,3 +491,14 @@ Planted bias fault no longer caught by the sensitivity row
     stays in and is listed as a miss. The same patch is planted a second
     time against the bias cell's own irep_ratio row, which sees I_REP fall
     to two thirds.
+
+Column runs stopped at ss and ff with all six cells extracted
+    With the bias mirror and the ramp generator extracted beside the other
+    four cells, the column bench stopped with "timestep too small" at
+    8.99 us at ss and 8.94 us at ff, the ramp crossing of the pH 7.0 sample,
+    in two clean-clone runs; tt went through. Allowing 50 Newton iterations
+    a time point (10 by default) left both stops at exactly the same time,
+    so the step is not cut for want of iterations. Earlier runs of the
+    column at ss and ff with the hold's pixel and the two cells from their
+    schematics went through. The models configuration simulates them from
+    their schematics until the cause is found.

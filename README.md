@@ -21,28 +21,35 @@ column and latches the code.
 ## Results
 
 The datasheet (doc/datasheet.rst) is written for a designer who integrates the column: pins,
-timing, results per corner with schematic and extracted figures side by side, the error budget in pH,
+timing, results per corner, the hold of a reading and its valid reading time, the error budget in pH,
 the input range and the passivation that the pixel needs.
 
 All six analog blocks (the pixel with its replica, the bias mirror, the integration node, the
-follower, the ramp generator and the comparator) are drawn (layout/draw.py), and every bench of
-the models configuration simulates their extracted netlists (capacitance only). Each figure names
-the run that made it. The limits in the first table are the specification's.
+follower, the ramp generator and the comparator) are drawn (layout/draw.py), and each passes DRC,
+LVS and its own row in its own configuration. The models configuration simulates the extracted
+pixel with replica, integration node, follower and comparator (capacitance only), and the bias
+mirror and the ramp generator from their schematics: with all six extracted, the column bench
+stopped with "timestep too small" at ss and ff, at the ramp crossing of one frame, in two clean-clone
+runs (signoff/pending). The figures below are from the second of those runs, on 2026-12-21, with all
+six cells extracted (`signoff run` of the configuration named, and `make typical` beside it), except
+the column at ss and ff, which stopped there and is listed. signoff's own report says "met on the schematic" for most rows, because
+the kit's standard cells that drive the phases in the benches have no layout of ours. The limits in
+the first table are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 165.3 / 148.9 / 180.9 mV/pH | tt / ss / ff | extracted | `signoff sim`, sense |
-| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.4% (30 samples) | tt | extracted | `signoff run` |
-| sensitivity, stretch | at least 150 mV/pH | 151.9 mV/pH | tt | extracted | `signoff run` |
-| whole column at typical, smallest step | at least 15 codes | 17 (codes 204, 185, 168) | tt | extracted | `signoff run` |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 19 / 17 | ss / ff | extracted | `signoff sim`, column |
-| whole column, lowest code | at least 10 | 178 / 168 | ss / ff | extracted | `signoff sim`, column |
-| whole column, highest code | at most 245 | 218 / 203 | ss / ff | extracted | `signoff sim`, column |
-| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.006 mV | ff, 70 C | extracted | `signoff sim`, droop |
-| column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff sim`, power |
-| column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff sim`, power |
-| input-referred noise of a reading | at most 0.015 pH rms | 0.0093 pH rms | tt | estimate from .noise, extracted | `signoff run` |
-| model against transistors on sensitivity | within 10% | 0.08 / 0.64 / 2.47% (model 152.0 / 131.8 / 179.1 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
+| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 164.3 / 147.8 / 180.2 mV/pH | tt / ss / ff | extracted | `signoff run` |
+| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.7% (30 samples) | tt | extracted | `signoff run` |
+| sensitivity, stretch | at least 150 mV/pH | 164.3 mV/pH | tt | extracted | `signoff run` |
+| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff run` |
+| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 at tt; ss and ff gave no value (the runs stopped, listed) | tt / ss / ff | extracted | `signoff run` |
+| whole column, lowest code | at least 10 | 173 at tt | tt / ss / ff | extracted | `signoff run` |
+| whole column, highest code | at most 245 | 211 at tt | tt / ss / ff | extracted | `signoff run` |
+| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0092 mV | ff, 70 C | extracted | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
+| column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff run` |
+| input-referred noise of a reading | at most 0.015 pH rms | 0.0089 pH rms | tt | estimate from .noise, extracted | `signoff run` |
+| model against transistors on sensitivity | within 10% | 3.8 / 6.7 / 0.9% (model 158.1 / 137.8 / 178.6 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
 | logic bench around the model | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
 | reset test | 0 unknown outputs | 0 | typical only | RTL in Icarus | `signoff run` |
 | routed column_ctrl at 200 MHz, 5% derate: violations | 0 | 0 | slow and fast Liberty | routed | `signoff run` |
@@ -53,37 +60,46 @@ The project's own rows, with limits of our own:
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
+| hold_retained_low: the lower of the two FG steps kept 1 ms after a step of +0.25 or -0.25 pH | at least 0.9 | 0.977 / 0.985 / 0.959 | tt / ss / ff | extracted | `signoff run` |
+| hold_retained_high: the higher of the two | at most 1.1 | 1.006 / 1.011 / 0.977 | tt / ss / ff | extracted | `signoff run` |
+| shift_phase_margin: the replica's level-shift loop, from VRST's step response as a second-order loop | at least 45 degrees | 76 / 76 / 76 (no overshoot, a lower bound) | tt / ss / ff | extracted | `signoff run` |
 | comparator_errors: wrong decisions on a +-1 mV pattern through the followers at the ramp levels of codes 10, 128 and 245 | 0 | 0 / 0 / 1, unmet and listed | tt / ss / ff | extracted | `signoff run` |
 | reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 15.0 codes, unmet | tt | extracted | `signoff run` |
-| code_window_yield (stretch): share of samples with pH 6.75 to 7.25 inside codes 10 to 245, steps of 15 | 1 | 1.0 (30 samples); 0.98 of 300 | tt | extracted | `signoff run`; `make window-yield` |
+| code_window_yield (stretch): share of samples with pH 6.75 to 7.25 inside codes 10 to 245, steps of 15 | 1 | 0.9 (30 samples), unmet | tt | extracted | `signoff run` |
 | pixel_replica current_ratio: pixel current over I_REP | 0.92 to 1.08 | 1.018 / 1.012 / 1.025 | tt / ss / ff | extracted | `signoff run signoff/pixel_replica.toml` |
-| hold_retained_low: the lower of the two FG steps kept 1 ms after +-0.25 pH | at least 0.9 | 0.976 / 0.985 / 0.961 | tt / ss / ff | extracted | `signoff sim`, hold |
-| hold_retained_high: the higher of the two | at most 1.1 | 1.007 / 1.012 / 0.975 | tt / ss / ff | extracted | `signoff sim`, hold |
-| shift_phase_margin: the level-shift loop, from VRST's step response | at least 45 degrees | 76 / 76 / 76 (no overshoot) | tt / ss / ff | extracted | `signoff sim`, shift |
 | integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
 | follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
 | comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
 | bias irep_ratio: I_REP over IREF into a load at the replica's sizes | 0.027 to 0.0352 | 0.0306 / 0.0285 / 0.0335 | tt / ss / ff | extracted | `signoff run signoff/bias.toml` |
 | ramp_gen linearity: largest deviation of VRAMP, sampled each cycle, from its straight line over codes 10 to 245 | at most 0.5 LSB | 0.235 / 0.286 / 0.239 LSB | tt / ss / ff | extracted | `signoff run signoff/ramp_gen.toml` |
 
-Every drawn cell passes DRC, LVS and its own row in its own configuration (areas: pixel_replica
-738 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias 1,139 um2, ramp_gen 289 um2). The comparator's row at the
-column's ramp levels misses by one decision at ff with the drawn cell (signoff/pending gives the
-four attempts); each such error moves a code by one at most, and the whole column's rows are met with
-the drawn comparator.
+Every drawn cell passes DRC, LVS and its own row in its own configuration and ends in SIGNOFF PASS
+(areas: pixel_replica 738 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias
+1,139 um2, ramp_gen 289 um2). The comparator's row at the column's ramp levels misses by one
+decision at ff with the drawn cell (signoff/pending gives the four attempts); each such error moves a
+code by one at most, and the whole column's rows are met with the drawn comparator. `make typical`
+in the same run read codes 211, 191 and 173 and 164.3 mV/pH at tt.
 
-Each `signoff run` is that configuration's run in the last clean clone of 2026-12-21, as CI runs it,
-(README figures are rewritten from the clean-clone run.)
 The codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
 after reset, estimated from .noise runs plus kT/C and the discharge current; the error budget in the
 datasheet lists its terms in pH at each corner (`make budget`). The model's figures come from the
-model bench, whose block runs at each corner give the model's parameters; the model's codes sit 2 to
-7 below the transistors'. The logic bench and the flow have no analog corner: signoff prints them
-at tt_1p20V_27C, and the flow reports its own worst over the slow and fast Liberty.
+model bench, whose block runs at each corner give the model's parameters, the FG leak among them.
+With the hold's pixel the model's codes sit 10, 17 and 6 below the transistors' (tt, ss, ff), against
+4, 7 and 2 with the earlier pixel. The pixel's own block run gives the same currents with pH steps
+held 20 times longer, so the floor's settling is not the cause; the cause has not been found. The
+logic bench and the flow have no analog corner: signoff prints them at tt_1p20V_27C, and the flow
+reports its own worst over the slow and fast Liberty.
+
+Open items, all listed in signoff/pending: the comparator row above; the planted fault
+bias_two_units, which the sensitivity row no longer catches with the hold's pixel; the hold at ff,
+1.08 V, 70 C, a crossing where the pixel's floor falls with the supply; N0 - COL at code 245, which
+is under the 150 mV budget at ss with bcs passives and at ff; bank mode and correlated double
+sampling, not built.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) are in "Crossings of the specification's ranges", and the code window's input
-range and yield in "Code window and its yield", both under doc/.
+against transistors) are in "Crossings of the specification's ranges", the code window's input
+range and yield in "Code window and its yield", and the model's 10 ms record after a reset in "Hold
+of a reading in the column model", all under doc/.
 
 ## Commands
 
@@ -93,7 +109,7 @@ at N1:
     make typical
 
 The tests, exactly as CI runs them (Python tests, the Icarus test of the logic, then `signoff run` on
-every configuration in signoff/, all started together):
+every configuration in signoff/ and `make typical`, all started together):
 
     make test
 
@@ -103,12 +119,14 @@ The drawn cells into build/gds, with their pictures in doc/:
 
 Outside CI, each block's shortest bench at the crossings of the specification's ranges, the code
 window's yield over 300 mismatch samples, the model's transfer curve from pH 4 to 10 at the three
-corners (doc/model_transfer.csv), the error budget in pH (doc/budget.csv, after make window-yield),
-and the datasheet's plots from those records:
+corners (doc/model_transfer.csv), the model's codes for 10 ms after a reset at constant pH and after a
+step of each sign (doc/model_hold.csv), the error budget in pH with the valid reading time
+(doc/budget.csv, after make window-yield), and the datasheet's plots from those records:
 
     make crossings
     make window-yield
     make transfer
+    make hold-record
     make budget
     make plots
 
@@ -126,20 +144,16 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The last three runs of .ci/run in a clean clone with an empty HOME took 29, 31 and 32 minutes on 8
-cores (1,716 s, 1,864 s and 1,921 s), against an aim of 30 minutes. Every configuration in signoff/ starts at once; the four drawn cells'
-runs end within two minutes, and the models configuration sets the time. Its longest run is the
-power bench, 27 to 28 minutes on one core for the 1,672 transistors of the synthesised logic over one
-conversion, while the three column runs take 20 to 22 minutes each beside it. The model bench takes
-about a minute a corner, the logic bench 15 s and the OpenROAD flow about 2.5 minutes on three cores.
-The power bench simulates the Yosys netlist of column_ctrl, not the routed one: the routed block has
-295 cells (the flow run of the last CI) against the 130 of the Yosys netlist, and the bench's time grows with
-the transistor count, so by that estimate it would not fit in CI's time.
-
-With the redrawn pixel_replica (floor and level shift) the column bench took 39 minutes at ss and at
-ff, two runs at a time on this machine, against 20 to 22 before, and the power bench 51 minutes against 27 to 28, so the next clean-clone CI
-run is expected to take close to an hour; it has not been run. The hold and level-shift benches take under a
-minute a corner.
+The last two runs of .ci/run in a clean clone with an empty HOME took 51 and about 55 minutes on 8
+cores, against an aim of 30 minutes, which they miss, and both failed on the column at ss and ff. Every configuration in signoff/ and `make typical` start at once;
+the six drawn cells' runs end within three minutes, and the models configuration sets the time. With
+the hold's pixel the column and power benches run slower than before: each column run took about
+33 to 35 minutes on one core (20 to 22 with the earlier pixel) and the power bench about 50 (27 to 28), for
+the 1,672 transistors of the synthesised logic over one conversion. The hold and level-shift benches
+take under a minute a corner, the model bench about two, the logic bench 15 s and the OpenROAD flow
+about 2.5 minutes on three cores. The power bench simulates the Yosys netlist of column_ctrl, not the
+routed one: the routed block has 295 cells against the 130 of the Yosys netlist, and the bench's time
+grows with the transistor count.
 
 ## Design
 
@@ -172,8 +186,9 @@ VALID. flow/run.py takes it through the stock OpenROAD flow (ORFS) for ihp-sg13g
 generated clock on every stage and gate that clocks a register.
 
 model/column_model.sv is a real-number model of the analog column that reads like its equations
-(pixel current from the reset current and the FG shift, integration with the switch steps, followers,
-ramp, comparator with offset and level-dependent delay), wired to the real column_ctrl. The model
+(pixel current from the reset current and the FG shift, the FG's leak between resets, integration with
+the switch steps, followers, ramp, comparator with offset and level-dependent delay), wired to the real
+column_ctrl. The model
 bench takes its parameters from short block runs at the corner, and the logic bench runs column_ctrl
 around it.
 
@@ -214,19 +229,21 @@ by side, with the VSS rail and its substrate tie between the two rows.
 | bias | ![bias](doc/layout_bias.png) |
 | ramp_gen | ![ramp_gen](doc/layout_ramp_gen.png) |
 
-Five planted faults run with the configurations, each a patch in tests/faults applied to a copy:
+Six planted faults run with the configurations, each a patch in tests/faults applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| bias_two_units | one of the three I_REP units left out of the bias mirror, in its schematic and its layout | sensitivity row at ss (models configuration) |
+| bias_two_units | one of the three I_REP units left out of the bias mirror, in its schematic and its layout | not caught by the sensitivity row (107.7 mV/pH at ss), listed in signoff/pending |
+| bias_two_units_ratio | the same patch | irep_ratio row at every corner (bias) |
 | bias_unit_drain_on_pg | the middle I_REP unit drawn as an input unit, its drain on pg, and entered so in the schematic, so LVS still matches | irep_ratio row at every corner (bias) |
 | hold_cap_as_c0 | C_hold drawn, and entered in the schematic, at C0's size, so LVS still matches | integrated_step row at ss (integrator) |
 | select_labels_swapped | port labels of the pixel's row select and the replica's select copy swapped | LVS of pixel_replica |
 | capture_early | code latches opened by the first synchroniser stage, one cycle early | logic bench (models configuration) |
 
-bias_two_units also moves the model: `signoff sim signoff/beakion.toml model --corner ss_1p08V_0C`
-on a copy patched with it, run before the bias mirror was drawn, reads a reset current of
-18.5 nA against 27.8 and a sensitivity of 91.4 mV/pH against 131.8 (97.1 on the transistors), so the
-model row stays met and the sensitivity row is the one that catches it. With the drawn bias mirror,
-the sense bench alone at ss (`signoff sim signoff/beakion.toml sense --corner ss_1p08V_0C --samples 0`)
-reads 95.7 mV/pH on a patched copy against 131.6 mV/pH unpatched.
+bias_two_units also moves the model. On a copy patched with it, `signoff sim signoff/beakion.toml
+model --corner ss_1p08V_0C` reads a reset current of 18.6 nA against 27.9 nA and a model sensitivity of
+94.3 mV/pH against 137.8, while the transistors give 107.7 mV/pH against 147.8 (`signoff sim
+signoff/beakion.toml sense --corner ss_1p08V_0C --samples 0` on the same copy). That is above the
+sensitivity row's 100 mV/pH, so with the hold's pixel the models configuration no longer catches it,
+and the case is listed as a miss in signoff/pending. The same patch is planted again in the bias
+cell's configuration (bias_two_units_ratio), where the irep_ratio row catches it.
