@@ -33,9 +33,8 @@ set wr_singlescale
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubled the run time here;
 * 7 is its usual value for the analog part. One ss run stopped with "timestep too small" near
 * cycle 255 of a conversion; with reltol=1e-4 the same run went through. With all six cells
-* extracted the ss and ff runs stopped the same way near cycle 194 of frame 5, where the ramp
-* crosses the signal, so a time point may take up to 50 Newton iterations (10 by default)
-* before its step is cut.
+* extracted the ss and ff runs stopped the same way at the ramp crossing of frame 5 (cycles 194
+* and 183), with 10 Newton iterations a time point and with the 50 allowed here alike.
 option method=gear xtrtol=7 reltol=1e-4 itl4=50
 
 tran 1n 11.0u
