@@ -144,7 +144,7 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The last two runs of .ci/run in a clean clone with an empty HOME took 51 and about 55 minutes on 8
+The last two runs of .ci/run in a clean clone with an empty HOME took 51 and 50 minutes (3,089 s and 2,973 s) on 8
 cores, against an aim of 30 minutes, which they miss, and both failed on the column at ss and ff. Every configuration in signoff/ and `make typical` start at once;
 the six drawn cells' runs end within three minutes, and the models configuration sets the time. With
 the hold's pixel the column and power benches run slower than before: each column run took about
