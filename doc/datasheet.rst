@@ -14,10 +14,10 @@ The column contains the three-transistor pixel with its replica (the reset
 level), the bias mirror, the integration node, two identical source followers,
 the ramp generator, a StrongARM comparator and the sequencer column_ctrl. All
 six analog blocks are drawn. The figures below come from a clean-clone run with
-all six extracted (capacitance only), except the whole column at ss and ff:
-there that run stopped with "timestep too small" at a ramp crossing, and those
-codes come from a run with the bias mirror and the ramp generator from their
-schematics, as the models configuration now simulates them.
+all six extracted (capacitance only). The whole column at ss and ff stopped in
+that run with "timestep too small" at a ramp crossing, so the models
+configuration now simulates the bias mirror and the ramp generator from their
+schematics (listed as open).
 
 Pins
 ----
@@ -126,9 +126,7 @@ Results
 -------
 
 Every figure is from the clean-clone run of 2026-12-21 (``signoff run``)
-with all six analog blocks extracted, except the column codes at ss and ff
-(``signoff sim`` with the bias mirror and the ramp generator from their
-schematics). The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
+with all six analog blocks extracted. The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
 with the trapped-charge step applied before it.
 The schematic figures of earlier datasheets were made with the earlier pixel
 (a 1u/4u ISFET without the floor and the level shift) and have not been
