@@ -33,11 +33,13 @@ set wr_singlescale
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubled the run time here;
 * 7 is its usual value for the analog part. One ss run stopped with "timestep too small" near
 * cycle 255 of a conversion; with reltol=1e-4 the same run went through. With all six cells
-* extracted the ss and ff runs stopped the same way at the ramp crossing of frame 5 (cycles 194
-* and 183), with 10 Newton iterations a time point and with the 50 allowed here alike.
+* extracted the ss and ff runs stopped the same way in frame 5 (cycles 194 and 183), in the
+* comparator's regeneration about 7 mV before the crossing, with 10 Newton iterations a time point
+* and with the 50 allowed here alike. The step is held to 0.5 ns, a tenth of the clock period: so
+* the three corners went through (the trapezoidal rule instead passed ss and ff but stopped at tt).
 option method=gear xtrtol=7 reltol=1e-4 itl4=50
 
-tran 1n 11.0u
+tran 1n 11.0u 0 0.5n
 * t_trap is 1.1 us
 meas tran fg_trapped find v(plate) at=1.12u
 meas tran fg_before find v(plate) at=1.08u

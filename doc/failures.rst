@@ -500,5 +500,17 @@ Column runs stopped at ss and ff with all six cells extracted
     a time point (10 by default) left both stops at exactly the same time,
     so the step is not cut for want of iterations. Earlier runs of the
     column at ss and ff with the hold's pixel and the two cells from their
-    schematics went through. The models configuration simulates them from
-    their schematics until the cause is found.
+    schematics went through. A rerun of the ss deck that wrote every node
+    showed no digital event at the stop: it falls in the comparator's
+    regeneration (OUTN 0.68 V, OUTP 0.33 V) about 7 mV before the crossing,
+    and the step was cut by eight twelve times from 0.11 ns, so Newton did
+    not converge at any step; ff stopped at the same point of a decision.
+    ngspice names no node there. The same state, set as initial conditions
+    on the extracted comparator alone, went through. The trapezoidal rule
+    passed ss and ff (codes within one of the gear runs') and stopped at tt
+    in frame 5, so a change of method only moves the stop. With the step
+    held to 0.5 ns, a tenth of the clock period, the three corners went
+    through with all six cells extracted (signoff sim: steps 18, 19, 17),
+    and the models configuration simulates all six extracted again. The
+    cause inside the solver is not found; a run that stops this way gives
+    no value, so it fails the rows rather than passing them.

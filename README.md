@@ -26,13 +26,13 @@ the input range and the passivation that the pixel needs.
 
 All six analog blocks (the pixel with its replica, the bias mirror, the integration node, the
 follower, the ramp generator and the comparator) are drawn (layout/draw.py), and each passes DRC,
-LVS and its own row in its own configuration. The models configuration simulates the extracted
-pixel with replica, integration node, follower and comparator (capacitance only), and the bias
-mirror and the ramp generator from their schematics: with all six extracted, the column bench
-stopped with "timestep too small" at ss and ff, at the ramp crossing of one frame, in two clean-clone
-runs (signoff/pending). The figures below are from the second of those runs, on 2026-12-21, with all
-six cells extracted (`signoff run` of the configuration named, and `make typical` beside it), except
-the column at ss and ff, which stopped there and is listed. signoff's own report says "met on the schematic" for most rows, because
+LVS and its own row in its own configuration. Every bench of the models configuration simulates all
+six extracted (capacitance only). The figures below are from a clean-clone run on 2026-12-21 with
+all six cells extracted (`signoff run` of the configuration named, and `make typical` beside it),
+except the whole column: that run stopped at ss and ff with "timestep too small" in frame 5, and the
+column bench now holds its time step to 0.5 ns; its codes at the three corners come from
+`signoff sim signoff/beakion.toml column --corner C`, one corner a run, with all six extracted and
+the bench as committed. signoff's own report says "met on the schematic" for most rows, because
 the kit's standard cells that drive the phases in the benches have no layout of ours. The limits in
 the first table are the specification's.
 
@@ -41,10 +41,10 @@ the first table are the specification's.
 | sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 164.3 / 147.8 / 180.2 mV/pH | tt / ss / ff | extracted | `signoff run` |
 | sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.7% (30 samples) | tt | extracted | `signoff run` |
 | sensitivity, stretch | at least 150 mV/pH | 164.3 mV/pH | tt | extracted | `signoff run` |
-| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff run` |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 at tt; ss and ff gave no value (the runs stopped, listed) | tt / ss / ff | extracted | `signoff run` |
-| whole column, lowest code | at least 10 | 173 at tt | tt / ss / ff | extracted | `signoff run` |
-| whole column, highest code | at most 245 | 211 at tt | tt / ss / ff | extracted | `signoff run` |
+| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff sim` (column) |
+| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 / 19 / 17 (codes 211, 191, 173; 219, 198, 179; 206, 187, 170) | tt / ss / ff | extracted | `signoff sim` (column) |
+| whole column, lowest code | at least 10 | 173 / 179 / 170 | tt / ss / ff | extracted | `signoff sim` (column) |
+| whole column, highest code | at most 245 | 211 / 219 / 206 | tt / ss / ff | extracted | `signoff sim` (column) |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0092 mV | ff, 70 C | extracted | `signoff run` |
 | column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
 | column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff run` |
@@ -144,12 +144,18 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The last two runs of .ci/run in a clean clone with an empty HOME took 51 and 50 minutes (3,089 s and 2,973 s) on 8
-cores, against an aim of 30 minutes, which they miss, and both failed on the column at ss and ff. Every configuration in signoff/ and `make typical` start at once;
-the six drawn cells' runs end within three minutes, and the models configuration sets the time. With
-the hold's pixel the column and power benches run slower than before: each column run took about
-33 to 35 minutes on one core (20 to 22 with the earlier pixel) and the power bench about 50 (27 to 28), for
-the 1,672 transistors of the synthesised logic over one conversion. The hold and level-shift benches
+Two runs of .ci/run in a clean clone with an empty HOME, before the column bench held its step to
+0.5 ns, took 51 and 50 minutes (3,089 s and 2,973 s) on 8 cores, against an aim of 30 minutes, which
+they miss, and both failed on the column at ss and ff. Every configuration in signoff/ and `make
+typical` start at once; the six drawn cells' runs end within three minutes, and the models
+configuration sets the time. With the hold's pixel the column and power benches run slower than
+before: each column run took about 33 to 35 minutes on one core (20 to 22 with the earlier pixel) and
+the power bench about 44 to 50 (27 to 28), for the 1,672 transistors of the synthesised logic over
+one conversion. With the 0.5 ns step a column run took about 48 minutes (three corners of
+`signoff sim` at once, beside five other ngspice runs on the 8 cores). A 0.3 us stretch of the
+power deck (hand runs of the extracted deck) took 6% less processor time with the earlier pixel and
+18% less with ngspice's KLU solver, which the deck does not use; device evaluation is nine tenths of
+its time, so the slower CI is not the pixel's doing alone, and its cause is not found. The hold and level-shift benches
 take under a minute a corner, the model bench about two, the logic bench 15 s and the OpenROAD flow
 about 2.5 minutes on three cores. The power bench simulates the Yosys netlist of column_ctrl, not the
 routed one: the routed block has 295 cells against the 130 of the Yosys netlist, and the bench's time
