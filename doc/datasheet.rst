@@ -14,10 +14,9 @@ The column contains the three-transistor pixel with its replica (the reset
 level), the bias mirror, the integration node, two identical source followers,
 the ramp generator, a StrongARM comparator and the sequencer column_ctrl. All
 six analog blocks are drawn. The figures below come from a clean-clone run with
-all six extracted (capacitance only), except the whole column's codes: that run
-stopped at ss and ff with "timestep too small" in frame 5, and the column bench
-now holds its time step to 0.5 ns. The codes at the three corners come from
-``signoff sim`` of the column bench, one corner a run, with all six extracted.
+all six extracted (capacitance only), after the column bench was given a time
+step of at most 0.5 ns: an earlier run stopped at ss and ff with "timestep too
+small" in frame 5 (Design failures).
 
 Pins
 ----
@@ -151,15 +150,15 @@ repeated.
    * - Whole column, codes
      - 10 to 245, steps of at least 15
      - tt
-     - 211, 191, 173 (``signoff sim``; the same in ``make typical`` beside the run)
+     - 211, 191, 173 (the same in ``make typical`` beside the run)
    * -
      -
      - ss
-     - 219, 198, 179 (``signoff sim``)
+     - 219, 198, 179
    * -
      -
      - ff
-     - 206, 187, 170 (``signoff sim``)
+     - 206, 187, 170
    * - FG droop over 20.8 us after reset
      - at most 0.3 mV
      - ff, 70 C

@@ -27,12 +27,12 @@ the input range and the passivation that the pixel needs.
 All six analog blocks (the pixel with its replica, the bias mirror, the integration node, the
 follower, the ramp generator and the comparator) are drawn (layout/draw.py), and each passes DRC,
 LVS and its own row in its own configuration. Every bench of the models configuration simulates all
-six extracted (capacitance only). The figures below are from a clean-clone run on 2026-12-21 with
-all six cells extracted (`signoff run` of the configuration named, and `make typical` beside it),
-except the whole column: that run stopped at ss and ff with "timestep too small" in frame 5, and the
-column bench now holds its time step to 0.5 ns; its codes at the three corners come from
-`signoff sim signoff/beakion.toml column --corner C`, one corner a run, with all six extracted and
-the bench as committed. signoff's own report says "met on the schematic" for most rows, because
+six extracted (capacitance only). The figures below are from the clean-clone run of .ci/run on
+2026-12-21 at the commit that holds the column bench's time step to 0.5 ns, with all six cells
+extracted (`signoff run` of the configuration named, and `make typical` beside it). An earlier
+clean-clone run without that step stopped at ss and ff with "timestep too small" in frame 5
+(Design failures); separate `signoff sim signoff/beakion.toml column --corner C` runs of the present
+bench read the same codes as the run below at all three corners. signoff's own report says "met on the schematic" for most rows, because
 the kit's standard cells that drive the phases in the benches have no layout of ours. The limits in
 the first table are the specification's.
 
@@ -41,10 +41,10 @@ the first table are the specification's.
 | sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 164.3 / 147.8 / 180.2 mV/pH | tt / ss / ff | extracted | `signoff run` |
 | sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.7% (30 samples) | tt | extracted | `signoff run` |
 | sensitivity, stretch | at least 150 mV/pH | 164.3 mV/pH | tt | extracted | `signoff run` |
-| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff sim` (column) |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 / 19 / 17 (codes 211, 191, 173; 219, 198, 179; 206, 187, 170) | tt / ss / ff | extracted | `signoff sim` (column) |
-| whole column, lowest code | at least 10 | 173 / 179 / 170 | tt / ss / ff | extracted | `signoff sim` (column) |
-| whole column, highest code | at most 245 | 211 / 219 / 206 | tt / ss / ff | extracted | `signoff sim` (column) |
+| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff run` |
+| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 / 19 / 17 (codes 211, 191, 173; 219, 198, 179; 206, 187, 170) | tt / ss / ff | extracted | `signoff run` |
+| whole column, lowest code | at least 10 | 173 / 179 / 170 | tt / ss / ff | extracted | `signoff run` |
+| whole column, highest code | at most 245 | 211 / 219 / 206 | tt / ss / ff | extracted | `signoff run` |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0092 mV | ff, 70 C | extracted | `signoff run` |
 | column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
 | column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff run` |
@@ -144,11 +144,13 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-Two runs of .ci/run in a clean clone with an empty HOME, before the column bench held its step to
-0.5 ns, took 51 and 50 minutes (3,089 s and 2,973 s) on 8 cores, against an aim of 30 minutes, which
-they miss, and both failed on the column at ss and ff. Every configuration in signoff/ and `make
-typical` start at once; the six drawn cells' runs end within three minutes, and the models
-configuration sets the time. With the hold's pixel the column and power benches run slower than
+The run of .ci/run behind the tables, in a clean clone with an empty HOME, took 63 minutes (3,806
+s) on 8 cores, against an aim of 30 minutes, which it misses; the models configuration's rows took
+3,680 s of it, and its longest runs were the column at tt and ff (about 58 minutes each with the
+0.5 ns step, beside the power bench and `make typical`'s column). Two earlier runs, before the
+step was held, took 51 and 50 minutes and failed on the column at ss and ff. Every configuration in
+signoff/ and `make typical` start at once; the six drawn cells' runs end within three minutes, and
+the models configuration sets the time. With the hold's pixel the column and power benches run slower than
 before: each column run took about 33 to 35 minutes on one core (20 to 22 with the earlier pixel) and
 the power bench about 44 to 50 (27 to 28), for the 1,672 transistors of the synthesised logic over
 one conversion. With the 0.5 ns step a column run took about 48 minutes (three corners of
