@@ -2,6 +2,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -13,6 +14,16 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 class MeasureError(RuntimeError):
     pass
+
+
+def run_main(main, what):
+    """Run a script's main; a measurement error, a missing file or a time-out ends it with one line
+    on stderr and exit status 1."""
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_figures(text, names):

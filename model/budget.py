@@ -7,7 +7,6 @@ spread from a mismatch run of the sense bench."""
 import argparse
 import csv
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -198,8 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"budget failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "budget")

@@ -1,7 +1,6 @@
 """Codes of the column model for 10 ms after an FG reset, at constant pH and after a step of each sign."""
 import argparse
 import concurrent.futures
-import subprocess
 import sys
 from pathlib import Path
 
@@ -92,8 +91,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"hold record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "hold record")

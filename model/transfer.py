@@ -1,6 +1,5 @@
 """Transfer curve of the column model, pH to N1 and code, at each corner from the model bench's block runs."""
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -66,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"transfer failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "transfer")

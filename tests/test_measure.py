@@ -118,3 +118,25 @@ def test_run_text_needs_exactly_one_run_log(tmp_path):
     (tmp_path / "command.log").write_text("a = 2\n")
     with pytest.raises(measure.MeasureError):
         measure.run_text(tmp_path)
+
+
+def test_run_main_ends_a_failed_script_with_exit_1_and_one_line(capsys):
+    def failing():
+        raise measure.MeasureError("no figure vn1")
+
+    with pytest.raises(SystemExit) as ended:
+        measure.run_main(failing, "budget")
+    assert ended.value.code == 1
+    assert capsys.readouterr().err == "budget failed: no figure vn1\n"
+
+
+def test_run_main_returns_after_a_good_script_and_lets_a_bug_through():
+    ran = []
+    measure.run_main(lambda: ran.append(1), "transfer")
+    assert ran == [1]
+
+    def buggy():
+        raise ZeroDivisionError("a bug, not a measurement")
+
+    with pytest.raises(ZeroDivisionError):
+        measure.run_main(buggy, "transfer")
