@@ -374,7 +374,10 @@ otherwise.
        higher at ss than before. N0 - COL at code 245 is 157 mV at ss, but
        15 mV at ss with bcs passives and 1.08 V, -12 mV at ff, 1.32 V, 70 C
        and negative at ff, 1.08 V, 70 C, against 150 mV; listed in
-       signoff/pending.
+       signoff/pending. N0 falls 1.53 times as far as N1 before the
+       sample; C0 at five times C_hold met the budget but raised the
+       comparator's wrong decisions through kickback on the smaller hold
+       node, and was not kept (Design failures).
      - sense bench (n0_col_245_mv) at the corners and the crossings
      - yes
    * - R5.6

@@ -466,6 +466,28 @@ Headroom at code 245 fell by 56 mV at ss
     earlier pixel) and 15 mV at ss with bcs passives (71 mV before), against
     the 150 mV that keeps MC saturated.
 
+Headroom, first attempt: C0 five times C_hold
+    N0 sits lowest just before the sample switch closes: until then the
+    pixel current discharges C0 alone, and the charge shared with C_hold
+    (reset to VDD) lifts N0 again. With C0 about twice C_hold, N0 fell 1.53
+    times as far as N1 ends up (sense bench on the schematic at ss with bcs
+    passives and 1.08 V: N1 at 0.615 V, N0 at 0.363 V), and that ratio, not
+    COL, is what leaves 12 mV at code 245 there. C0 at 7.3u and C_hold at
+    3.0u keep the sum, and with it N1's step per pH, and cut the ratio to
+    about 1.2: N0 - COL at code 245 rose to 176 mV at ss with bcs passives
+    (schematic) and to 354, 284 and 167 mV at tt, ss and ff with the
+    integration node redrawn and extracted, sensitivity 167.2, 150.5 and
+    183.9 mV/pH (signoff run of the models configuration on that copy).
+    But the hold node is also the signal follower's source, and the
+    comparator's kickback through the follower moves a 15 fF node twice as
+    far: with the comparator decks' stand-in for C_hold set to the new size,
+    the comparator's own configuration (signoff run) made 0, 0 and 3 wrong
+    1 mV decisions (0, 0, 0 with 32 fF) and the column-level comparator
+    deck (signoff sim) 2, 2 and 5 (0, 0, 1); at ff the input difference
+    left at the clock edge fell from 0.51 to 0.04 mV. The sizes were not kept. C_hold has to stay near 32 fF for the
+    comparator, so a smaller ratio needs a larger C0 and a pixel current
+    raised with it to keep the step per pH.
+
 Hold deck lost its first run's results
     A vector made with let belongs to the plot of the analysis before it,
     so after reset and a second transient the first step's values were no
