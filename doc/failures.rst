@@ -455,8 +455,12 @@ Floor collapses at ff with a low supply
     crossing, not a sign-off corner) it falls with the supply and FG sits at
     0.17 V. MN2 then leaks again, and the hold bench keeps only 0.573 and
     0.878 of the two steps there (0.634 and 0.881 with wcs passives). A
-    floor referred to a voltage that does not follow VDD would cure it; it
-    is not built yet.
+    floor referred to a voltage that does not follow VDD would cure it
+    there, but one referred to VSS that holds FG at 0.3 V where the
+    replica's V_GS is under 0.1 V would also lift FG at ss, where VRST is 0.20 V
+    and N0 - COL at code 245 has no room. A reset switch whose off state
+    does not depend on the FG level (two switches in series, their middle
+    node driven from a buffer of FG) is the next step; it is not built.
 
 Headroom at code 245 fell by 56 mV at ss
     The level shift puts COL 118 mV above FG at ss instead of 13 mV, and the
