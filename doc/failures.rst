@@ -457,8 +457,8 @@ Floor collapses at ff with a low supply
     0.878 of the two steps there (0.634 and 0.881 with wcs passives). A
     floor referred to a voltage that does not follow VDD would cure it
     there, but one referred to VSS that holds FG at 0.3 V where the
-    replica's V_GS is under 0.1 V would also lift FG at ss, where VRST is 0.20 V
-    and N0 - COL at code 245 has no room. A reset switch whose off state
+    replica's V_GS is under 0.1 V would also lift FG at ss, where VRST is
+    0.20 V and N0 - COL at code 245 has no room. A reset switch whose off state
     does not depend on the FG level (two switches in series, their middle
     node driven from a buffer of FG) is the next step; it is not built.
 
