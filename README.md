@@ -29,7 +29,8 @@ follower, the ramp generator and the comparator) are drawn (layout/draw.py), and
 LVS and its own row in its own configuration. Every bench of the models configuration simulates all
 six extracted (capacitance only). The figures below are from the clean-clone run of .ci/run on
 2026-12-21 at the commit that holds the column bench's time step to 0.5 ns, with all six cells
-extracted (`signoff run` of the configuration named, and `make typical` beside it). An earlier
+extracted (`signoff run` of the configuration named, and `make typical` beside it); a second
+clean-clone run of a later commit, with the same circuits and benches, read them all the same. An earlier
 clean-clone run without that step stopped at ss and ff with "timestep too small" in frame 5
 (Design failures); separate `signoff sim signoff/beakion.toml column --corner C` runs of the present
 bench read the same codes as the run below at all three corners. signoff's own report says "met on the schematic" for most rows, because
@@ -147,7 +148,10 @@ is listed in signoff/pending with its reason, and CI prints that list.
 The run of .ci/run behind the tables, in a clean clone with an empty HOME, took 63 minutes (3,806
 s) on 8 cores, against an aim of 30 minutes, which it misses; the models configuration's rows took
 3,680 s of it, and its longest runs were the column at tt and ff (about 58 minutes each with the
-0.5 ns step, beside the power bench and `make typical`'s column). Two earlier runs, before the
+0.5 ns step, beside the power bench and `make typical`'s column), while other simulations shared
+the machine. A second clean-clone run, of a later commit with the same circuits and benches and
+nothing else on the machine, took 45 minutes (2,677 s, of which the models configuration's rows
+2,591 s) and read every figure in the tables the same. Two earlier runs, before the
 step was held, took 51 and 50 minutes and failed on the column at ss and ff. Every configuration in
 signoff/ and `make typical` start at once; the six drawn cells' runs end within three minutes, and
 the models configuration sets the time. With the hold's pixel the column and power benches run slower than
