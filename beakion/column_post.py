@@ -1,10 +1,8 @@
 """Codes of the column bench, read from the logic outputs that the deck wrote."""
 import os
-import sys
 from pathlib import Path
 
-from beakion import codes
-from beakion.measure import MeasureError
+from beakion import codes, measure
 
 
 def main():
@@ -15,8 +13,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"column codes failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "column codes", also=(KeyError,))

@@ -16,12 +16,12 @@ class MeasureError(RuntimeError):
     pass
 
 
-def run_main(main, what):
-    """Run a script's main; a measurement error, a missing file or a time-out ends it with one line
-    on stderr and exit status 1."""
+def run_main(main, what, also=()):
+    """Run a script's main; a measurement error, a missing file, a time-out or one of the exception
+    types in also ends it with one line on stderr and exit status 1."""
     try:
         main()
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, OSError, subprocess.TimeoutExpired, *also) as error:
         print(f"{what} failed: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy
@@ -619,8 +618,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "model bench", also=(KeyError, ValueError))

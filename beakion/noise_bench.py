@@ -6,7 +6,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy
@@ -249,8 +248,4 @@ Xramp vramp reset_b enable vbn vdd 0 ramp_gen""", "venable")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_main(main, "noise bench", also=(KeyError,))

@@ -140,3 +140,14 @@ def test_run_main_returns_after_a_good_script_and_lets_a_bug_through():
 
     with pytest.raises(ZeroDivisionError):
         measure.run_main(buggy, "transfer")
+
+
+def test_run_main_ends_on_the_extra_types_only_when_named():
+    def missing_key():
+        raise KeyError("SIGNOFF_VDD")
+
+    with pytest.raises(SystemExit) as ended:
+        measure.run_main(missing_key, "noise bench", also=(KeyError,))
+    assert ended.value.code == 1
+    with pytest.raises(KeyError):
+        measure.run_main(missing_key, "budget")
