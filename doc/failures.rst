@@ -481,16 +481,25 @@ Headroom, first attempt: C0 five times C_hold
     about 1.2: N0 - COL at code 245 rose to 176 mV at ss with bcs passives
     (schematic) and to 354, 284 and 167 mV at tt, ss and ff with the
     integration node redrawn and extracted, sensitivity 167.2, 150.5 and
-    183.9 mV/pH (signoff run of the models configuration on that copy).
+    183.9 mV/pH (the sense bench of a signoff run of the models
+    configuration on that copy, stopped before its column runs ended).
     But the hold node is also the signal follower's source, and the
-    comparator's kickback through the follower moves a 15 fF node twice as
-    far: with the comparator decks' stand-in for C_hold set to the new size,
-    the comparator's own configuration (signoff run) made 0, 0 and 3 wrong
-    1 mV decisions (0, 0, 0 with 32 fF) and the column-level comparator
-    deck (signoff sim) 2, 2 and 5 (0, 0, 1); at ff the input difference
-    left at the clock edge fell from 0.51 to 0.04 mV. The sizes were not kept. C_hold has to stay near 32 fF for the
-    comparator, so a smaller ratio needs a larger C0 and a pixel current
-    raised with it to keep the step per pH.
+    comparator's kickback through the follower moves the smaller node
+    further (the noise bench of that run read 29.7 fF on N1 with the
+    follower's input, at tt): with the comparator decks' stand-in for
+    C_hold set to the new size, the comparator's own configuration (signoff
+    run) made 0, 0 and 3 wrong 1 mV decisions (0, 0, 0 with 4.6u) and the
+    column-level comparator deck (signoff sim) 2, 2 and 5 (0, 0, 1); at ff
+    the input difference left at the clock edge fell from 0.51 to 0.04 mV.
+    The sizes were not kept. C_hold has to stay near its present size for
+    the comparator, so a smaller ratio needs a larger C0 and a pixel
+    current raised with it to keep the step per pH.
+    Drawing the attempt first failed DRC twice: C0's top plate, 0.5 um
+    inside the MIM at 7.3u against 0.05 um at 6.4u, came 1.21 um from the
+    N1 strip (TopMetal1 space 1.64 um), and a narrower N0 strip left the
+    via pad's TopMetal1 sticking out beside the MIM (MIM.e, 0.6 um). C0
+    placed so that its top plate ends where the via pad ends, with the
+    strip as wide as the pad and running 0.5 um into the plate, passed.
 
 Hold deck lost its first run's results
     A vector made with let belongs to the plot of the analysis before it,
