@@ -38,6 +38,9 @@ set wr_singlescale
 * and with the 50 allowed here alike. The step is held to 0.5 ns, a tenth of the clock period: so
 * the three corners went through (the trapezoidal rule instead passed ss and ff but stopped at tt).
 option method=gear xtrtol=7 reltol=1e-4 itl4=50
+* FG floats once MN2 is off: the default gmin of 1e-12 S would put a few tenths of a pA on it,
+* more than ten times the net FG current that the hold bench measures, so gmin sits far below.
+option gmin=1e-16
 
 tran 1n 11.0u 0 0.5n
 * t_trap is 1.1 us

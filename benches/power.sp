@@ -18,6 +18,9 @@ Vcal cal 0 0
 .control
 set num_threads=1
 option method=gear
+* FG floats once MN2 is off: the default gmin of 1e-12 S would put a few tenths of a pA on it,
+* more than ten times the net FG current that the hold bench measures, so gmin sits far below.
+option gmin=1e-16
 save i(vdd) v(vdd)
 tran 1n 1.625u
 * the conversion runs from t0 = 20 ns for 320 cycles; IREF is drawn from the column's supply

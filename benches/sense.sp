@@ -21,6 +21,9 @@ Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
 .control
 set num_threads=1
 option method=gear
+* FG floats once MN2 is off: the default gmin of 1e-12 S would put a few tenths of a pA on it,
+* more than ten times the net FG current that the hold bench measures, so gmin sits far below.
+option gmin=1e-16
 
 * passivation set for a coupling of 0.308 from the floating gate's own capacitance
 tran 0.5n 560n

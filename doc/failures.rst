@@ -549,3 +549,12 @@ Column runs stopped at ss and ff with all six cells extracted
     and the models configuration simulates all six extracted again. The
     cause inside the solver is not found; a run that stops this way gives
     no value, so it fails the rows rather than passing them.
+
+Floating-gate decks on ngspice's default gmin
+    Only the hold bench set gmin below the default 1e-12 S, although the
+    droop, sense, column and power decks also leave FG floating once MN2
+    is off, where that gmin is a few tenths of a pA against a net FG
+    current of about 12 fA. Each now sets gmin to 1e-16 S with the reason
+    beside it. signoff sim of those decks with the change read the same
+    sensitivity (164.3, 147.8 and 180.2 mV/pH), droop (0.0092 mV) and column
+    codes at every corner, and a column power of 64.37 uW against 64.49.
