@@ -124,8 +124,10 @@ before the reset.
 Results
 -------
 
-Every figure is from the clean-clone run of 2026-12-21 (``signoff run``)
-with all six analog blocks extracted. The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
+Every figure is from the clean-clone run of 2026-12-22 (``signoff run``)
+with all six analog blocks extracted; the runs started on 2026-12-21, with ngspice's
+default gmin in the floating-gate decks, read the same but a column power of
+64.5 uW. The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
 with the trapped-charge step applied before it.
 The schematic figures of earlier datasheets were made with the earlier pixel
 (a 1u/4u ISFET without the floor and the level shift) and have not been
@@ -170,7 +172,7 @@ repeated.
    * - Column power, converting every 1.6 us
      - at most 70 uW
      - tt
-     - 64.5 uW
+     - 64.4 uW
    * - Input-referred noise of a reading (estimate from .noise)
      - at most 0.015 pH rms
      - tt

@@ -28,9 +28,10 @@ All six analog blocks (the pixel with its replica, the bias mirror, the integrat
 follower, the ramp generator and the comparator) are drawn (layout/draw.py), and each passes DRC,
 LVS and its own row in its own configuration. Every bench of the models configuration simulates all
 six extracted (capacitance only). The figures below are from the clean-clone run of .ci/run on
-2026-12-21 at the commit that holds the column bench's time step to 0.5 ns, with all six cells
-extracted (`signoff run` of the configuration named, and `make typical` beside it); a second
-clean-clone run of a later commit, with the same circuits and benches, read them all the same. An earlier
+2026-12-22 at the commit whose floating-gate decks set gmin to 1e-16 S, with all six cells
+extracted (`signoff run` of the configuration named, and `make typical` beside it). Two clean-clone
+runs started on 2026-12-21 with ngspice's default gmin read the same figures but the column power, 64.5 uW
+against 64.4. An earlier
 clean-clone run without that step stopped at ss and ff with "timestep too small" in frame 5
 (Design failures); separate `signoff sim signoff/beakion.toml column --corner C` runs of the present
 bench read the same codes as the run below at all three corners. signoff's own report says "met on the schematic" for most rows, because
@@ -47,8 +48,8 @@ the first table are the specification's.
 | whole column, lowest code | at least 10 | 173 / 179 / 170 | tt / ss / ff | extracted | `signoff run` |
 | whole column, highest code | at most 245 | 211 / 219 / 206 | tt / ss / ff | extracted | `signoff run` |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0092 mV | ff, 70 C | extracted | `signoff run` |
-| column power converting every 1.6 us | at most 70 uW | 64.5 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
-| column power, stretch | at most 30 uW | 64.5 uW, unmet | tt | as above | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | 64.4 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
+| column power, stretch | at most 30 uW | 64.4 uW, unmet | tt | as above | `signoff run` |
 | input-referred noise of a reading | at most 0.015 pH rms | 0.0089 pH rms | tt | estimate from .noise, extracted | `signoff run` |
 | model against transistors on sensitivity | within 10% | 3.8 / 6.7 / 0.9% (model 158.1 / 137.8 / 178.6 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
 | logic bench around the model | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
@@ -145,13 +146,12 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The run of .ci/run behind the tables, in a clean clone with an empty HOME, took 63 minutes (3,806
-s) on 8 cores, against an aim of 30 minutes, which it misses; the models configuration's rows took
-3,680 s of it, and its longest runs were the column at tt and ff (about 58 minutes each with the
-0.5 ns step, beside the power bench and `make typical`'s column), while other simulations shared
-the machine. A second clean-clone run, of a later commit with the same circuits and benches and
-nothing else on the machine, took 45 minutes (2,677 s, of which the models configuration's rows
-2,591 s) and read every figure in the tables the same. Two earlier runs, before the
+The run of .ci/run behind the tables, in a clean clone with an empty HOME and nothing else on the
+machine, took 45 minutes (2,688 s) on 8 cores, against an aim of 30 minutes, which it misses; the
+models configuration's rows took 2,598 s of it. Of the two runs started on 2026-12-21 with the default
+gmin, one took 63 minutes (3,806 s) while other simulations shared the machine, its longest runs
+the column at tt and ff (about 58 minutes each with the 0.5 ns step, beside the power bench and
+`make typical`'s column), and the other 45 minutes (2,677 s). Two earlier runs, before the
 step was held, took 51 and 50 minutes and failed on the column at ss and ff. Every configuration in
 signoff/ and `make typical` start at once; the six drawn cells' runs end within three minutes, and
 the models configuration sets the time. With the hold's pixel the column and power benches run slower than
