@@ -32,7 +32,7 @@ six extracted (capacitance only). The figures below are from the clean-clone run
 extracted (`signoff run` of the configuration named, and `make typical` beside it). Two clean-clone
 runs started on 2026-12-21 with ngspice's default gmin read the same figures but the column power, 64.5 uW
 against 64.4. An earlier
-clean-clone run without that step stopped at ss and ff with "timestep too small" in frame 5
+clean-clone run without the column bench's 0.5 ns time step stopped at ss and ff with "timestep too small" in frame 5
 (Design failures); separate `signoff sim signoff/beakion.toml column --corner C` runs of the present
 bench read the same codes as the run below at all three corners. signoff's own report says "met on the schematic" for most rows, because
 the kit's standard cells that drive the phases in the benches have no layout of ours. The limits in
