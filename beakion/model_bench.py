@@ -33,7 +33,10 @@ SWEEP_STEP = 0.25e-3
 SWEEP_EDGES = 25
 DELAY_OVERDRIVE = 2e-3
 DELAY_PATTERN = (-1, -1, 1, 1, -1, -1, 1, 1)
-LEVEL_EDGES = SETTLE_EDGES + SWEEP_EDGES + len(DELAY_PATTERN)
+# a larger overdrive after the delay pattern, for the regeneration time
+FAST_OVERDRIVE = 8e-3
+FAST_PATTERN = (-1, -1, 1, 1)
+LEVEL_EDGES = SETTLE_EDGES + SWEEP_EDGES + len(DELAY_PATTERN) + len(FAST_PATTERN)
 CODE_LEVELS = (10, 128, 245)
 
 
@@ -66,6 +69,32 @@ def chord_sensitivity(n1_by_ph, low=6.75, high=7.25):
         return (n1_by_ph[high] - n1_by_ph[low]) / (high - low) * 1e3
     except KeyError as missing:
         raise measure.MeasureError(f"no N1 at pH {missing}")
+
+
+def code_estimate(n1, ramp_start, ramp_slope):
+    """Fractional code of a held N1: clock periods until a ramp from ramp_start falling at ramp_slope reaches it.
+
+    The sense bench reads its transistor codes the same way, from the ramp follower's level at the
+    ramp's release and its step per code, so the two compare like with like."""
+    if not ramp_slope > 0:
+        raise measure.MeasureError(f"ramp slope {ramp_slope} V/s is not positive")
+    return (ramp_start - n1) / (ramp_slope * CYCLE)
+
+
+def code_errors(model, transistors):
+    """Largest difference of the two steps and of the three codes, model against transistors, in codes.
+
+    model and transistors map pH 6.75, 7.0 and 7.25 to a code; a step is the code of the lower pH
+    less that of the next."""
+    try:
+        model_codes = [model[ph] for ph in PH_STEPS]
+        transistor_codes = [transistors[ph] for ph in PH_STEPS]
+    except KeyError as missing:
+        raise measure.MeasureError(f"no code at pH {missing}")
+    steps = lambda codes: [codes[0] - codes[1], codes[1] - codes[2]]
+    step_error = max(abs(a - b) for a, b in zip(steps(model_codes), steps(transistor_codes)))
+    code_error = max(abs(a - b) for a, b in zip(model_codes, transistor_codes))
+    return float(step_error), float(code_error)
 
 
 def sensitivity_error_pct(model, transistors):
@@ -127,6 +156,22 @@ def decision_threshold(difference, decision):
     if len(decision) < 2 or decision[0] != 0 or decision[-1] != 1:
         raise measure.MeasureError(f"comparator sweep does not run from 0 to 1: {decision.tolist()}")
     return float((difference[decision == 0].max() + difference[decision == 1].min()) / 2)
+
+
+def regeneration_time(small, large):
+    """Regeneration time constant from the mean delays of decisions at two overdrives.
+
+    small and large are (overdrive, delay) pairs; a latch's delay grows by tau for every factor e
+    that the overdrive falls, so tau = (delay_small - delay_large) / ln(overdrive_large / overdrive_small)."""
+    (overdrive_small, delay_small), (overdrive_large, delay_large) = small, large
+    if not 0 < overdrive_small < overdrive_large:
+        raise measure.MeasureError(f"overdrives out of order or not positive: {overdrive_small} V, {overdrive_large} V")
+    if overdrive_large / overdrive_small < 1.5:
+        raise measure.MeasureError(f"overdrives {overdrive_small} V and {overdrive_large} V too close for a fit")
+    tau = (delay_small - delay_large) / numpy.log(overdrive_large / overdrive_small)
+    if not tau > 0:
+        raise measure.MeasureError(f"decision at {overdrive_small} V is no slower than at {overdrive_large} V")
+    return float(tau)
 
 
 def line_at(time, level, edge, window, least=5):
@@ -231,9 +276,50 @@ meas tran vrst_700 avg v(vrst) from=550n to=700n
         "slope_n": slope_factor(figures["fg_675"], figures["current_675"], figures["fg_725"], figures["current_725"], kelvin),
         "c_fg": floating_gate,
         "fg_release": figures["fg_700"] - figures["fg_reset"],
+        "passivation": passivation,
         "col": figures["col_700"],
         "vrst": figures["vrst_700"],
     }
+
+
+def drain_parameters(run, vdd, passivation, levels=(0.0, -0.2, -0.4)):
+    """Relative change of the pixel current per volt of N0 below VDD, at pH 7.0 after a reset.
+
+    N0 is driven through S0 from a source on N1, with P0 and P1 off, so MC's drain takes each level
+    in turn; MC's finite output resistance moves COL, and with it the ISFET's drain."""
+    dwell = 200e-9
+    front = (pixel_front(vdd).replace("Vpre pre_in 0 0", f"Vpre pre_in 0 {vdd}")
+             .replace("Vhrst hrst_in 0 0", f"Vhrst hrst_in 0 {vdd}").replace(f"Vsmp smp_in 0 {vdd}", "Vsmp smp_in 0 0"))
+    points = " ".join(f"{400e-9 + k * dwell + (0.1e-9 if k else 0):.4e} {vdd + level:.4f} {400e-9 + (k + 1) * dwell:.4e} {vdd + level:.4f}"
+                      for k, level in enumerate(levels))
+    measures = "\n".join(f"meas tran current_{k} avg i(vcolumn) from={400e-9 + (k + 0.5) * dwell:.4e} to={400e-9 + (k + 1) * dwell:.4e}"
+                         for k in range(len(levels)))
+    figures = run("pixel_drain", f"""{front}
+.include "{ROOT / 'benches/electrolyte.inc'}"
+Xelectrolyte plate ph cal electrolyte cpass={passivation}
+Vcal cal 0 0
+Vph ph 0 7.0
+Vn1 n1 0 PWL(0 {vdd} {points})
+Vrst rst_in 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+option gmin=1e-16
+save i(vcolumn)
+tran 0.5n {400e-9 + len(levels) * dwell:.4e}
+{measures}
+.endc""", [f"current_{k}" for k in range(len(levels))])
+    currents = [figures[f"current_{k}"] for k in range(len(levels))]
+    return {"drain_slope": drain_slope(levels, currents)}
+
+
+def drain_slope(levels, currents):
+    """Slope of current / current at the first level against the level, per volt."""
+    currents = numpy.asarray(currents, float)
+    if len(currents) != len(levels) or not numpy.all(currents > 0):
+        raise measure.MeasureError(f"pixel currents {currents.tolist()} are not all positive")
+    gain, _ = line_fit(levels, currents / currents[0])
+    return gain
 
 
 def fg_leak_parameters(run, vdd, fg_release, spread=10e-3):
@@ -415,15 +501,17 @@ def comparator_stimulus(levels, first_edge):
         base = first_edge + index * LEVEL_EDGES * CYCLE
         if index:
             level_points += [f"{base - CYCLE + 0.5e-9:.6e} {levels[index - 1]:.6f}", f"{base - CYCLE + 0.55e-9:.6e} {level:.6f}"]
-            half_points += [f"{base - CYCLE + 0.5e-9:.6e} {DELAY_OVERDRIVE / 2:.6f}", f"{base - CYCLE + 0.55e-9:.6e} {SWEEP_START / 2:.6f}"]
+            half_points += [f"{base - CYCLE + 0.5e-9:.6e} {FAST_PATTERN[-1] * FAST_OVERDRIVE / 2:.6f}",
+                            f"{base - CYCLE + 0.55e-9:.6e} {SWEEP_START / 2:.6f}"]
         sweep_first, sweep_last = base + SETTLE_EDGES * CYCLE, base + (SETTLE_EDGES + SWEEP_EDGES - 1) * CYCLE
         half_points += [f"{sweep_first:.6e} {SWEEP_START / 2:.6f}",
                         f"{sweep_last:.6e} {(SWEEP_START + SWEEP_STEP * (SWEEP_EDGES - 1)) / 2:.6f}"]
         previous = (SWEEP_START + SWEEP_STEP * (SWEEP_EDGES - 1)) / 2
-        for k, sign in enumerate(DELAY_PATTERN):
+        pattern = [sign * DELAY_OVERDRIVE for sign in DELAY_PATTERN] + [sign * FAST_OVERDRIVE for sign in FAST_PATTERN]
+        for k, difference in enumerate(pattern):
             change = sweep_last + k * CYCLE + 0.5e-9
-            half_points += [f"{change:.6e} {previous:.6f}", f"{change + 0.05e-9:.6e} {sign * DELAY_OVERDRIVE / 2:.6f}"]
-            previous = sign * DELAY_OVERDRIVE / 2
+            half_points += [f"{change:.6e} {previous:.6f}", f"{change + 0.05e-9:.6e} {difference / 2:.6f}"]
+            previous = difference / 2
     return " ".join(level_points), " ".join(half_points)
 
 
@@ -469,7 +557,7 @@ wrdata comparator.txt v(clock) v(out) v(vs) v(vr)
     edges, difference, decision = comparator_edges(time, clock, output, plus, minus, vdd)
     if len(edges) < len(levels) * LEVEL_EDGES:
         raise measure.MeasureError(f"comparator run has {len(edges)} clock edges, expected {len(levels) * LEVEL_EDGES}")
-    offsets, delays, inputs, overdrives = [], [], [], []
+    offsets, delays, inputs, overdrives, taus = [], [], [], [], []
     for index, level in enumerate(levels):
         sweep = slice(index * LEVEL_EDGES + SETTLE_EDGES, index * LEVEL_EDGES + SETTLE_EDGES + SWEEP_EDGES)
         offsets.append(-decision_threshold(difference[sweep], decision[sweep]))
@@ -483,6 +571,16 @@ wrdata comparator.txt v(clock) v(out) v(vs) v(vr)
             raise measure.MeasureError(f"comparator never turns to 1 in the delay edges at {level:.3f} V")
         delays.append(numpy.mean([first_rise_delay(time, output, edges[k], vdd) for k in rising]))
         overdrives += [difference[k] + offsets[-1] for k in rising]
+        fast = range(block.stop, block.stop + len(FAST_PATTERN))
+        if any(decision[k] != int(FAST_PATTERN[k - fast.start] > 0) for k in fast if (k - fast.start) % 2):
+            raise measure.MeasureError(f"comparator misses an 8 mV decision at {level:.3f} V: {decision[fast.start:fast.stop].tolist()}")
+        fast_rising = [k for k in fast if decision[k - 1] == 0 and decision[k] == 1]
+        if not fast_rising:
+            raise measure.MeasureError(f"comparator never turns to 1 in the fast edges at {level:.3f} V")
+        small = (numpy.mean([difference[k] + offsets[-1] for k in rising]), delays[-1])
+        large = (numpy.mean([difference[k] + offsets[-1] for k in fast_rising]),
+                 numpy.mean([first_rise_delay(time, output, edges[k], vdd) for k in fast_rising]))
+        taus.append(regeneration_time(small, large))
         inputs.append(float(numpy.mean((plus + minus)[(time >= edges[tail]) & (time <= edges[block.stop - 1])]) / 2))
     delay_slope, _ = numpy.polyfit(inputs, delays, 1)
     return {
@@ -493,6 +591,7 @@ wrdata comparator.txt v(clock) v(out) v(vs) v(vr)
         "cmp_delay_slope": float(delay_slope),
         "cmp_inputs": inputs,
         "cmp_overdrive": float(numpy.mean(overdrives)),
+        "cmp_tau": float(numpy.mean(taus)),
     }
 
 
@@ -502,6 +601,7 @@ def extract(run, vdd, temp_c):
     pixel = pixel_parameters(run, vdd, kelvin)
     leak = fg_leak_parameters(run, vdd, pixel["fg_release"])
     leak["c_fg_total"] = pixel["c_fg"] / (1 - COUPLING)
+    drain = drain_parameters(run, vdd, pixel["passivation"])
     ramp = ramp_parameters(run, vdd)
     # Probed halfway down the swing at pH 7.0, estimated with about 100 fF on the node, because
     # the junctions on N0 and N1 make the capacitance depend a little on the level.
@@ -511,18 +611,21 @@ def extract(run, vdd, temp_c):
     follower = follower_parameters(run, vdd, low_input - 0.05, vdd)
     levels = [ramp["ramp_start"] - ramp["ramp_slope"] * code * CYCLE for code in CODE_LEVELS]
     comparator = comparator_parameters(run, vdd, levels)
-    return {"vdd": vdd, "temp_c": temp_c, **pixel, **leak, **integration, **steps, **ramp, **follower, **comparator}
+    return {"vdd": vdd, "temp_c": temp_c, **pixel, **leak, **drain, **integration, **steps, **ramp, **follower,
+            **comparator}
 
 
 def model_parameters(figures):
     """The runner's -P values from extracted parameters."""
     return {
         "VDD": figures["vdd"], "TEMP_C": figures["temp_c"], "PH_RESET": PH_RESET, "COUPLING": COUPLING,
-        "NERNST": NERNST, "I_RESET": figures["i_reset"], "SLOPE_N": figures["slope_n"], "C0": figures["c0"],
+        "NERNST": NERNST, "I_RESET": figures["i_reset"], "SLOPE_N": figures["slope_n"],
+        "DRAIN_SLOPE": figures["drain_slope"], "C0": figures["c0"],
         "C_HOLD": figures["c_hold"], "FOLLOWER_GAIN": figures["follower_gain"],
         "FOLLOWER_OFFSET": figures["follower_offset"], "RAMP_START": figures["ramp_start"],
         "RAMP_SLOPE": figures["ramp_slope"], "CMP_OFFSET": figures["cmp_offset"], "CMP_DELAY": figures["cmp_delay"],
-        "CMP_LEVEL": figures["cmp_level"], "CMP_DELAY_SLOPE": figures["cmp_delay_slope"], "CLK_PERIOD": CYCLE,
+        "CMP_LEVEL": figures["cmp_level"], "CMP_DELAY_SLOPE": figures["cmp_delay_slope"],
+        "CMP_TAU": figures["cmp_tau"], "CMP_OVERDRIVE": figures["cmp_overdrive"], "CLK_PERIOD": CYCLE,
         "P0_STEP": figures["p0_step"], "P1_STEP": figures["p1_step"], "S0_CLOSE_STEP": figures["s0_close_step"],
         "S0_OPEN_STEP": figures["s0_open_step"], "FG_CURRENT": figures["fg_current"],
         "FG_CONDUCTANCE": figures["fg_conductance"], "C_FG": figures["c_fg_total"],
@@ -547,13 +650,13 @@ def run_model(parameters, phs, folder, timeout=600):
 
 
 PRINTED = [
-    ("i_reset_na", "i_reset", 1e9), ("slope_n", "slope_n", 1), ("c_int_ff", None, 1e15), ("c0_ff", "c0", 1e15),
+    ("i_reset_na", "i_reset", 1e9), ("slope_n", "slope_n", 1), ("drain_slope_per_v", "drain_slope", 1), ("c_int_ff", None, 1e15), ("c0_ff", "c0", 1e15),
     ("c_hold_ff", "c_hold", 1e15), ("c_fg_ff", "c_fg", 1e15), ("fg_release_mv", "fg_release", 1e3),
     ("follower_gain", "follower_gain", 1), ("follower_offset_mv", "follower_offset", 1e3),
     ("ramp_start_v", "ramp_start", 1), ("ramp_node_start_v", "ramp_start_node", 1),
     ("ramp_slope_v_per_us", "ramp_slope", 1e-6), ("cmp_offset_mv", "cmp_offset", 1e3),
     ("cmp_delay_ns", "cmp_delay", 1e9), ("cmp_overdrive_mv", "cmp_overdrive", 1e3), ("cmp_level_v", "cmp_level", 1),
-    ("cmp_delay_slope_ns_per_v", "cmp_delay_slope", 1e9), ("p0_step_mv", "p0_step", 1e3),
+    ("cmp_delay_slope_ns_per_v", "cmp_delay_slope", 1e9), ("cmp_tau_ps", "cmp_tau", 1e12), ("p0_step_mv", "p0_step", 1e3),
     ("p1_step_mv", "p1_step", 1e3), ("s0_close_step_mv", "s0_close_step", 1e3), ("s0_open_step_mv", "s0_open_step", 1e3),
     ("fg_current_fa", "fg_current", 1e15), ("fg_conductance_ps", "fg_conductance", 1e12),
     ("c_fg_total_ff", "c_fg_total", 1e15),
@@ -605,8 +708,14 @@ def main():
     print(f"sens_error_pct = {sensitivity_error_pct(model_sensitivity, sense['sens_mv_per_ph']):.4g}")
     print(f"model_sens_mv_per_ph = {model_sensitivity:.5g}")
     print(f"sense_sens_mv_per_ph = {sense['sens_mv_per_ph']:.5g}")
+    estimates = {ph: code_estimate(value, figures["ramp_start_node"], figures["ramp_slope"]) for ph, value, _ in rows}
+    step_error, code_error = code_errors(estimates, {ph: sense[f"code_{round(ph * 100)}"] for ph in PH_STEPS})
+    print(f"step_error_codes = {step_error:.4g}")
+    print(f"code_error_codes = {code_error:.4g}")
     for ph, value, code in rows:
         print(f"model_code_{round(ph * 100)} = {code}")
+        print(f"model_code_estimate_{round(ph * 100)} = {estimates[ph]:.4g}")
+        print(f"model_code_latency_{round(ph * 100)} = {code - estimates[ph]:.4g}")
         print(f"model_n1_{round(ph * 100)}_v = {value:.6f}")
     for name in ("code_675", "code_700", "code_725"):
         print(f"sense_{name} = {sense[name]:.4g}")

@@ -15,8 +15,8 @@ option gmin=1e-16
 
 * passivation set for a coupling of 0.308, as in the sense bench
 tran 0.5n 560n
-meas tran fg_before_step find v(plate) at=515n
-meas tran fg_after_step find v(plate) at=555n
+meas tran fg_before_step find v(plate) at=519n
+meas tran fg_after_step find v(plate) at=523n
 let coupling_guess = (fg_after_step - fg_before_step) / 0.01
 let cpass_guess = 10e-15
 let cfg = cpass_guess * (1 - coupling_guess) / coupling_guess

@@ -14,7 +14,10 @@ Cwire_vs vs vss 5f
 Xelectrolyte plate ph cal electrolyte cpass={cpass} qtrap={qtrap} ttrap={ttrap}
 
 * phase drivers
-Vpre pre_in 0 PULSE({vdd} 0 40n 100p 100p 40n 1600n)
+* The run starts with N0 precharged, as the column does under its logic reset. Started from N0
+* discharged, the first precharge kicked VCAS by 55 mV and VRST by 17 mV, the replica's level shift
+* took microseconds to settle, and the release at 480 ns froze FG 3 mV above the settled VRST.
+Vpre pre_in 0 PWL(0 0 80n 0 80.1n {vdd} 1600n {vdd} 1640n {vdd} 1640.1n 0 1680n 0 1680.1n {vdd} 3200n {vdd}) r=1600n
 Vhrst hrst_in 0 PULSE({vdd} 0 1320n 100p 100p 40n 1600n)
 Vsmp smp_in 0 PULSE({vdd} 0 1400n 100p 100p 200n 1600n)
 Vrst rst_in 0 PWL(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)

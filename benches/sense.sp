@@ -27,8 +27,8 @@ option gmin=1e-16
 
 * passivation set for a coupling of 0.308 from the floating gate's own capacitance
 tran 0.5n 560n
-meas tran fg_before_step find v(plate) at=515n
-meas tran fg_after_step find v(plate) at=555n
+meas tran fg_before_step find v(plate) at=519n
+meas tran fg_after_step find v(plate) at=523n
 let coupling_guess = (fg_after_step - fg_before_step) / 0.01
 let cpass_guess = 10e-15
 let cfg = cpass_guess * (1 - coupling_guess) / coupling_guess
@@ -46,8 +46,8 @@ meas tran n1_725 find v(n1) at=5800n
 meas tran n1_700 find v(n1) at=7400n
 meas tran col_700 find v(col) at=7000n
 meas tran vrst_700 find v(vrst) at=7000n
-meas tran fg_cal0 find v(plate) at=7418n
-meas tran fg_cal1 find v(plate) at=7455n
+meas tran fg_cal0 find v(plate) at=7419n
+meas tran fg_cal1 find v(plate) at=7423n
 let sens_mv_per_ph = (n1_725 - n1_675) / 0.5 * 1000
 meas tran vdd_700 find v(vdd) at=7400n
 

@@ -399,12 +399,11 @@ otherwise.
    * - R5.8
      - ngspice's default gmin hides or invents a floating node's leak.
      - medium
-     - The hold bench sets gmin to 1e-16 S and the model bench's FG leak run
-       to 1e-20 S, each with its reason. The droop, sense and column decks
-       still run with the default; the droop bench gave the same figure
-       both ways when it was checked, and the other two read FG for a few
-       microseconds only.
-     - hold bench; model bench
+     - Every deck in which FG floats sets gmin far below the default, with
+       its reason: the hold, droop, sense, column and power decks at 1e-16 S
+       and the model bench's FG leak run at 1e-20 S. The droop, sense and
+       column decks read the same figures with it as with the default.
+     - hold, droop, sense, column and power benches; model bench
      - yes
    * - R5.9
      - make typical failed on a fresh clone, because it did not build the

@@ -558,3 +558,22 @@ Floating-gate decks on ngspice's default gmin
     beside it. signoff sim of those decks with the change read the same
     sensitivity (164.3, 147.8 and 180.2 mV/pH), droop (0.0092 mV) and column
     codes at every corner, and a column power of 64.37 uW against 64.49.
+
+Model codes 10 to 17 below the sense bench's
+    The sense bench started from an operating point with N0 discharged
+    (COL at 25 mV, the ISFET in triode), so its first precharge at 40 ns
+    kicked VCAS by 55 mV and VRST by 17 mV through the pixel's drain and
+    MN2. The replica's level shift, running at tens of nA, took
+    microseconds to settle, and the release at 480 ns froze FG 3 mV above
+    the settled VRST (156.5 against 153.0 mV at tt). A probe in series with
+    COL read 31.8 nA through every integration at pH 7.0, against the 30.0
+    nA that the model bench's pixel run (precharged from the start) gives
+    the model, so the transistors' N1 fell 25 mV further and their codes
+    read about 10 higher at tt (17 at ss, where the loop is slower). The
+    sense and droop benches now start with N0 precharged, as the column
+    does under its logic reset. The sense bench then reads 29.6 nA and
+    N1 within 4 mV of the model at tt, and its sensitivity at tt falls from
+    164.3 to 149.0 mV/pH. The measurement of the coupling also moved to 1
+    and 3 ns around its calibration step, because a 35 ns window took in
+    FG's settling after the release and left the coupling at 0.303 to 0.310
+    instead of 0.308.

@@ -67,7 +67,8 @@ module column_analog #(
     pixel_current = I_RESET * $exp(shift / (SLOPE_N * THERMAL_VOLTAGE));
   endfunction
 
-  // Steady-state levels, for checking a simulation against the equations
+  // Steady-state levels, for checking a simulation against the equations;
+  // exact with DRAIN_SLOPE at 0
   function automatic real expected_n1(input real ph_now, input real offset);
     expected_n1 = floor_at_zero(VDD + PEDESTAL
                                 - pixel_current(fg_shift(ph_now, offset)) * WINDOW / (C0 + C_HOLD));
@@ -114,6 +115,18 @@ module column_analog #(
   logic precharging = 1'b0, sharing = 1'b0, holding_reset = 1'b0;
   logic ramp_reset = 1'b1, ramp_running = 1'b0, fg_resetting = 1'b1;
 
+  // Discharge of N0 on capacitance c over elapsed seconds. The pixel current is
+  // current * (1 + DRAIN_SLOPE * (n0 - VDD)), so that factor decays exponentially.
+  function automatic real discharged(input real n0, input real c, input real elapsed);
+    real factor;
+    if (DRAIN_SLOPE == 0.0) discharged = n0 - current * elapsed / c;
+    else begin
+      factor = 1.0 + DRAIN_SLOPE * (n0 - VDD);
+      discharged = VDD + (factor * $exp(-DRAIN_SLOPE * current * elapsed / c) - 1.0) / DRAIN_SLOPE;
+    end
+    discharged = floor_at_zero(discharged);
+  endfunction
+
   task automatic advance();
     real now, elapsed;
     now     = $realtime * 1.0e-9;
@@ -122,11 +135,11 @@ module column_analog #(
     if (elapsed > 0.0) begin
       if (sharing) begin
         if (precharging || holding_reset) n0_node = VDD;
-        else n0_node = floor_at_zero(n0_node - current * elapsed / (C0 + C_HOLD));
+        else n0_node = discharged(n0_node, C0 + C_HOLD, elapsed);
         n1_node = n0_node;
       end else begin
         if (precharging) n0_node = VDD;
-        else n0_node = floor_at_zero(n0_node - current * elapsed / C0);
+        else n0_node = discharged(n0_node, C0, elapsed);
         if (holding_reset) n1_node = VDD;
       end
 
@@ -201,10 +214,11 @@ module column_analog #(
 
   // Comparator
   // Decides at each rising cmp_clk and answers after a delay that follows the
-  // input level. A decision slower than the clock's high phase is lost,
-  // because the StrongARM resets when the clock falls and the output latch
-  // keeps its old state. The latch starts low.
-  real  level, delay;
+  // input level and grows with ln(1/overdrive), so a small overdrive answers
+  // late. A decision slower than the clock's high phase is lost, because the
+  // StrongARM resets when the clock falls and the output latch keeps its old
+  // state. The latch starts low.
+  real  level, delay, overdrive;
   logic below;
 
   initial cmp = 1'b0;
@@ -212,9 +226,12 @@ module column_analog #(
   always @(posedge cmp_clk) begin
     advance();
     refresh_outputs();
-    below = vr < vs + CMP_OFFSET + cmp_offset;
+    overdrive = vs + CMP_OFFSET + cmp_offset - vr;
+    below = overdrive > 0.0;
+    if (overdrive < 0.0) overdrive = -overdrive;
+    if (overdrive < 1.0e-7) overdrive = 1.0e-7;
     level = 0.5 * (vs + vr);
-    delay = CMP_DELAY + CMP_DELAY_SLOPE * (level - CMP_LEVEL);
+    delay = CMP_DELAY + CMP_DELAY_SLOPE * (level - CMP_LEVEL) + CMP_TAU * $ln(CMP_OVERDRIVE / overdrive);
     if (delay < 1.0e-12) delay = 1.0e-12;
     if (delay < 0.5 * CLK_PERIOD) cmp <= #(delay * 1.0e9) below;
   end

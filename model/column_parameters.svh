@@ -6,6 +6,8 @@
     parameter real NERNST          = 0.046,
     parameter real I_RESET         = 30.0e-9,
     parameter real SLOPE_N         = 1.35,
+    // relative change of the pixel current per volt of N0 (through MC's output resistance)
+    parameter real DRAIN_SLOPE     = 0.0,
     // effective values, with the switches and the follower input
     parameter real C0              = 80.0e-15,
     parameter real C_HOLD          = 41.6e-15,
@@ -18,6 +20,10 @@
     parameter real CMP_LEVEL       = 0.68,
     // fitted by the model bench; flat by default
     parameter real CMP_DELAY_SLOPE = 0.0,
+    // regeneration: the delay grows by CMP_TAU for every factor e that the overdrive falls
+    // below CMP_OVERDRIVE, the overdrive at which CMP_DELAY was measured; none by default
+    parameter real CMP_TAU         = 0.0,
+    parameter real CMP_OVERDRIVE   = 1.0e-3,
     parameter real CLK_PERIOD      = 5.0e-9,
     // switch charge, as the step each edge puts on its node
     parameter real P0_STEP         = 20.0e-3,

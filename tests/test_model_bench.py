@@ -98,6 +98,60 @@ model ph = 7.250000 n1 = 0.861500 code = 170
 """
 
 
+# regeneration: delay = a + tau * ln(1 / overdrive)
+def test_regeneration_time_from_two_overdrives():
+    tau, a = 60e-12, 0.5e-9
+    delay = lambda overdrive: a + tau * math.log(1 / overdrive)
+    assert model_bench.regeneration_time((0.1e-3, delay(0.1e-3)), (2e-3, delay(2e-3))) == pytest.approx(tau, rel=1e-9)
+    # a factor of two in either overdrive moves tau by ln 2 over ln 20, not by nothing
+    assert model_bench.regeneration_time((0.2e-3, delay(0.1e-3)), (2e-3, delay(2e-3))) > 1.2 * tau
+
+
+@pytest.mark.parametrize("small, large", [
+    ((2e-3, 1.0e-9), (0.1e-3, 1.2e-9)),
+    ((0.0, 1.2e-9), (2e-3, 1.0e-9)),
+    ((-0.1e-3, 1.2e-9), (2e-3, 1.0e-9)),
+    ((1.6e-3, 1.2e-9), (2e-3, 1.0e-9)),
+    ((0.1e-3, 0.9e-9), (2e-3, 1.0e-9)),
+])
+def test_regeneration_time_rejects_swapped_close_or_faster_small_overdrive(small, large):
+    with pytest.raises(MeasureError):
+        model_bench.regeneration_time(small, large)
+
+
+def test_drain_slope_per_volt_of_n0():
+    # 2% less current for every 0.2 V that N0 falls is 0.1 per volt, with N0 falling
+    assert model_bench.drain_slope((0.0, -0.2, -0.4), (30e-9, 29.4e-9, 28.8e-9)) == pytest.approx(0.1)
+    assert model_bench.drain_slope((0.0, -0.2, -0.4), (28.8e-9, 29.4e-9, 30e-9)) < 0
+
+
+@pytest.mark.parametrize("currents", [(30e-9, 0.0, 28.8e-9), (30e-9, 29.4e-9), (30e-9, float("nan"), 28.8e-9)])
+def test_drain_slope_needs_positive_currents_at_every_level(currents):
+    with pytest.raises(MeasureError):
+        model_bench.drain_slope((0.0, -0.2, -0.4), currents)
+
+
+def test_code_estimate_counts_clock_periods():
+    # 0.4 V below a 1.2 V start at 0.4 V/us is 1 us, 200 periods of 5 ns
+    assert model_bench.code_estimate(0.8, 1.2, 0.4e6) == pytest.approx(200)
+    assert model_bench.code_estimate(0.9, 1.2, 0.4e6) < model_bench.code_estimate(0.8, 1.2, 0.4e6)
+    with pytest.raises(MeasureError):
+        model_bench.code_estimate(0.8, 1.2, -0.4e6)
+
+
+def test_code_errors_take_the_worst_step_and_code():
+    model = {6.75: 210.0, 7.0: 190.0, 7.25: 171.0}
+    transistors = {6.75: 208.0, 7.0: 189.0, 7.25: 172.5}
+    # steps 20 and 19 against 19 and 16.5; codes differ by 2, 1 and 1.5
+    assert model_bench.code_errors(model, transistors) == (2.5, 2.0)
+    assert model_bench.code_errors(transistors, model) == (2.5, 2.0)
+
+
+def test_code_errors_need_every_ph():
+    with pytest.raises(MeasureError):
+        model_bench.code_errors({6.75: 210.0, 7.0: 190.0}, {6.75: 208.0, 7.0: 189.0, 7.25: 172.5})
+
+
 def test_model_output_is_read_in_order():
     rows = model_bench.read_model_output(MODEL_OUTPUT, model_bench.PH_STEPS)
     assert rows == [(6.75, 0.786123, 207), (7.0, 0.824812, 188), (7.25, 0.8615, 170)]
@@ -117,11 +171,11 @@ def test_garbled_or_missing_model_output_raises(text):
 
 
 def test_printed_parameters_read_back_in_si():
-    figures = {"vdd": 1.2, "temp_c": 27.0, "i_reset": 29.8e-9, "slope_n": 1.41, "c0": 68e-15, "c_hold": 48e-15,
+    figures = {"vdd": 1.2, "temp_c": 27.0, "i_reset": 29.8e-9, "slope_n": 1.41, "drain_slope": 0.05, "c0": 68e-15, "c_hold": 48e-15,
                "c_fg": 58e-15, "fg_release": -1.4e-3, "follower_gain": 0.88, "follower_offset": 0.1425,
                "ramp_start": 1.2046, "ramp_start_node": 1.2033, "ramp_slope": 4.0e5, "cmp_offset": 0.2e-3,
                "cmp_delay": 0.8e-9, "cmp_level": 0.71, "cmp_delay_slope": 0.7e-9, "cmp_offsets": [0.2e-3] * 3,
-               "cmp_overdrive": 0.6e-3, "p0_step": 20.0e-3, "p1_step": 26.2e-3, "s0_close_step": -3.5e-3,
+               "cmp_overdrive": 0.6e-3, "cmp_tau": 45e-12, "p0_step": 20.0e-3, "p1_step": 26.2e-3, "s0_close_step": -3.5e-3,
                "s0_open_step": 6.4e-3, "fg_current": -12e-15, "fg_conductance": 4e-15, "c_fg_total": 84e-15}
     text = "\n".join(model_bench.parameter_lines(figures) + ["vdd = 1.2", "temp_c = 27"])
     back = model_bench.model_parameters(model_bench.figures_from_lines(text))
