@@ -24,6 +24,10 @@ NERNST = 0.046
 # from the run it is judged against.
 COUPLING = 0.308
 MODEL_SOURCES = ["model/column_model.sv", "rtl/column_ctrl.sv", "model/model_run.sv"]
+BANK_SOURCES = ["model/column_model.sv", "rtl/bank_ctrl.sv", "rtl/column_capture.sv", "rtl/bank.sv",
+                "rtl/column_ctrl.sv", "model/bank_run.sv"]
+BANK_LINE = re.compile(r"^bank column = (\d+) ph = (\S+) offset = \S+ code = (\d+)$")
+BANK_COLUMNS = 64
 MODEL_LINE = re.compile(r"^model ph = (\S+) n1 = (\S+) code = (\S+)$")
 
 # comparator stimulus, differences at the follower inputs
@@ -632,21 +636,66 @@ def model_parameters(figures):
     }
 
 
-def run_model(parameters, phs, folder, timeout=600):
-    """Compile the runner with parameters and convert phs; returns (pH, N1, code) rows."""
+def simulate(top, sources, parameters, folder, arguments=(), timeout=600):
+    """Compile top from sources with parameters in folder and run it; returns what it printed."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ph.txt").write_text("".join(f"{ph:.4f}\n" for ph in phs))
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "model_run", "-o", str(folder / "run.vvp")]
-    command += [f"-Pmodel_run.{name}={value:.9g}" for name, value in parameters.items()]
-    command += [str(ROOT / source) for source in MODEL_SOURCES]
-    steps = [command, ["vvp", "-n", str(folder / "run.vvp"), f"+ph_file={folder / 'ph.txt'}"]]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", top, "-o", str(folder / "run.vvp")]
+    command += [f"-P{top}.{name}={value:.9g}" for name, value in parameters.items()]
+    command += [str(ROOT / source) for source in sources]
+    steps = [command, ["vvp", "-n", str(folder / "run.vvp"), *arguments]]
     for step, name in zip(steps, ("compile", "run")):
         done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=timeout)
         (folder / f"model_{name}.log").write_text(" ".join(step) + "\n" + done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?i)\berror\b|\bfatal\b", done.stdout + done.stderr):
             raise measure.MeasureError(f"model {name} failed; see {folder / f'model_{name}.log'}")
-    return read_model_output(done.stdout, phs)
+    return done.stdout
+
+
+def run_model(parameters, phs, folder, timeout=600):
+    """Compile the runner with parameters and convert phs; returns (pH, N1, code) rows."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ph.txt").write_text("".join(f"{ph:.4f}\n" for ph in phs))
+    text = simulate("model_run", MODEL_SOURCES, parameters, folder, [f"+ph_file={folder / 'ph.txt'}"], timeout)
+    return read_model_output(text, phs)
+
+
+def read_bank_output(text, columns):
+    """Codes of every column of the bank model at pH 6.75, 7.0 and 7.25, as a list of dicts by column."""
+    codes = [{} for _ in range(columns)]
+    for line in text.splitlines():
+        if not line.startswith("bank column"):
+            continue
+        match = BANK_LINE.fullmatch(line.strip())
+        if not match:
+            raise measure.MeasureError(f"garbled bank model line: {line!r}")
+        column, ph, code = int(match.group(1)), round(float(match.group(2)), 2), int(match.group(3))
+        if not 0 <= column < columns or ph not in PH_STEPS or ph in codes[column] or not 0 <= code <= 255:
+            raise measure.MeasureError(f"unexpected bank model line: {line!r}")
+        codes[column][ph] = code
+    missing = [column for column, found in enumerate(codes) if len(found) != len(PH_STEPS)]
+    if missing:
+        raise measure.MeasureError(f"bank model gave no code at some pH for columns {missing}")
+    return codes
+
+
+def bank_summary(codes):
+    """Share of columns whose three codes stay in the window with steps of 15, the spread of the
+    pH 7.0 code and the smallest step of any column."""
+    if not codes:
+        raise measure.MeasureError("no columns")
+    steps = [min(column[6.75] - column[7.0], column[7.0] - column[7.25]) for column in codes]
+    inside = [column[6.75] <= 245 and column[7.25] >= 10 and step >= 15 for column, step in zip(codes, steps)]
+    return {"bank_window_share": sum(inside) / len(codes),
+            "bank_code_700_sigma": float(numpy.std([column[7.0] for column in codes], ddof=1)) if len(codes) > 1 else 0.0,
+            "bank_step_min": float(min(steps))}
+
+
+def run_bank(parameters, folder, columns=BANK_COLUMNS, timeout=600):
+    """The bank model with its columns' mismatch draws; returns its summary."""
+    text = simulate("bank_run", BANK_SOURCES, {**parameters, "N": columns}, folder, (), timeout)
+    return bank_summary(read_bank_output(text, columns))
 
 
 PRINTED = [
@@ -703,6 +752,7 @@ def main():
         sense = sense_job.result()
 
     rows = run_model(model_parameters(figures), PH_STEPS, folder / "model")
+    bank = run_bank(model_parameters(figures), folder / "bank")
     n1 = {ph: value for ph, value, _ in rows}
     model_sensitivity = chord_sensitivity(n1)
     print(f"sens_error_pct = {sensitivity_error_pct(model_sensitivity, sense['sens_mv_per_ph']):.4g}")
@@ -721,6 +771,8 @@ def main():
         print(f"sense_{name} = {sense[name]:.4g}")
     print(f"sense_coupling = {sense['coupling']:.4g}")
     print(f"sense_fg_release_mv = {sense['fg_release_mv']:.4g}")
+    for name, value in bank.items():
+        print(f"{name} = {value:.4g}")
     print(f"vdd = {vdd}")
     print(f"temp_c = {temp_c}")
     print("\n".join(parameter_lines(figures)))

@@ -274,3 +274,40 @@ def test_close_step_needs_positive_capacitances():
     level = discharge_with_step()
     with pytest.raises(MeasureError):
         model_bench.close_step(STEP_TIME, level, level, 1400e-9, (-35e-9, -3e-9), (40e-9, 180e-9), 68e-15, 0.0)
+
+
+# bank model output: one line a column and pH
+def bank_text(codes):
+    return "\n".join(f"bank column = {k} ph = {ph:.6f} offset = 1.0e-03 code = {code}"
+                     for k, column in enumerate(codes) for ph, code in column.items()) + "\n"
+
+
+BANK_CODES = [{6.75: 206, 7.0: 185, 7.25: 166}, {6.75: 162, 7.0: 150, 7.25: 140}, {6.75: 250, 7.0: 228, 7.25: 209}]
+
+
+def test_bank_output_read_by_column():
+    assert model_bench.read_bank_output(bank_text(BANK_CODES), 3) == BANK_CODES
+
+
+@pytest.mark.parametrize("text", [
+    bank_text(BANK_CODES).replace("code = 150", "code = x"),
+    bank_text(BANK_CODES).replace("bank column = 2 ph = 7.250000 offset = 1.0e-03 code = 209\n", ""),
+    bank_text(BANK_CODES).replace("column = 2", "column = 3"),
+    bank_text(BANK_CODES) + "bank column = 0 ph = 7.000000 offset = 1.0e-03 code = 185\n",
+    bank_text(BANK_CODES).replace("code = 209", "code = 300"),
+    "",
+])
+def test_garbled_or_missing_bank_output_raises(text):
+    with pytest.raises(MeasureError):
+        model_bench.read_bank_output(text, 3)
+
+
+def test_bank_summary():
+    summary = model_bench.bank_summary(BANK_CODES)
+    # column 1 steps only 10, column 2 reads 250 at pH 6.75: one of three in the window
+    assert summary["bank_window_share"] == pytest.approx(1 / 3)
+    assert summary["bank_step_min"] == 10
+    assert summary["bank_code_700_sigma"] == pytest.approx(numpy.std([185, 150, 228], ddof=1))
+    assert model_bench.bank_summary(BANK_CODES[::-1]) == pytest.approx(summary)
+    with pytest.raises(MeasureError):
+        model_bench.bank_summary([])
