@@ -5,7 +5,7 @@ PDK      = ihp-sg13g2
 export PDK_ROOT PDK
 
 IVERILOG = iverilog -g2012
-RTL      = rtl/column_ctrl.sv
+RTL      = rtl/bank_ctrl.sv rtl/column_capture.sv rtl/column_ctrl.sv
 LOGIC    = build/logic
 SYNTH    = build/synth
 
@@ -105,10 +105,13 @@ plots:
 	python3 scripts/plots.py
 
 # d_cosim loads the compiled design through the ivlng shim
-cosim: $(LOGIC)/column_ctrl.vvp
+cosim: $(LOGIC)/column_ctrl.vvp $(LOGIC)/bank_cosim.vvp $(LOGIC)/bank_ctrl_cosim.vvp
 
 $(LOGIC)/column_ctrl.vvp: $(RTL) rtl/column_ctrl_cosim.sv | $(LOGIC)
 	$(IVERILOG) -s column_ctrl_cosim -o $@ $(RTL) rtl/column_ctrl_cosim.sv
+
+$(LOGIC)/%_cosim.vvp: $(RTL) rtl/%_cosim.sv | $(LOGIC)
+	$(IVERILOG) -s $*_cosim -o $@ $(RTL) rtl/$*_cosim.sv
 
 cosim-smoke: cosim
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(LOGIC)/.spiceinit

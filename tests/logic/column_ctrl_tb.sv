@@ -154,7 +154,7 @@ module column_ctrl_tb;
   always @(posedge cmp_clk)         cmp_clk_count[conversion_at($realtime)]++;
   always @(posedge dut.sync_clk)    sync_clk_count[conversion_at($realtime)]++;
   always @(posedge dut.capture_clk) capture_count[conversion_at($realtime)]++;
-  always @(posedge dut.phase_clk)   phase_clk_count[conversion_at($realtime)]++;
+  always @(posedge dut.control.phase_clk)   phase_clk_count[conversion_at($realtime)]++;
 
   int counted;
   initial clear_clock_counts();
