@@ -49,13 +49,16 @@ test-logic: $(LOGIC)/column_ctrl_tb.vvp
 $(LOGIC)/column_ctrl_tb.vvp: $(RTL) tests/logic/column_ctrl_tb.sv tests/logic/fg_reset_expected.svh | $(LOGIC)
 	$(IVERILOG) -I tests/logic -o $@ $(RTL) tests/logic/column_ctrl_tb.sv
 
-synth: $(SYNTH)/column_ctrl.spice
+synth: $(SYNTH)/column_ctrl.spice $(SYNTH)/column_capture.spice
 
-$(SYNTH)/column_ctrl.spice: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(SYNTH)
+# One Yosys run maps both; column_capture.spice is the column slice's logic in the power bench
+$(SYNTH)/column_ctrl.spice $(SYNTH)/column_capture.spice &: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(SYNTH)
 	python3 scripts/spice_cells.py stubs $(SYNTH)/cell_ports.v
 	TMPDIR=/tmp yosys -q -l $(SYNTH)/yosys.log -s scripts/synth.ys
-	python3 scripts/spice_cells.py power $(SYNTH)/column_ctrl.v $(SYNTH)/column_ctrl.raw.spice $@ \
+	python3 scripts/spice_cells.py power $(SYNTH)/column_ctrl.v $(SYNTH)/column_ctrl.raw.spice $(SYNTH)/column_ctrl.spice \
 	  | tee $(SYNTH)/counts.txt
+	python3 scripts/spice_cells.py power $(SYNTH)/column_capture.v $(SYNTH)/column_capture.raw.spice \
+	  $(SYNTH)/column_capture.spice | tee $(SYNTH)/column_capture_counts.txt
 
 # drawn cells, from the one layout script
 layout: $(GDS)

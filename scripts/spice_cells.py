@@ -33,9 +33,10 @@ def stubs(path):
 
 
 def ports(verilog):
-    """Top ports in declaration order, split buses most significant bit first."""
+    """Module name and top ports in declaration order, split buses most significant bit first."""
     text = open(verilog).read()
-    names = re.search(r"module\s+column_ctrl\s*\(([^)]*)\)", text).group(1)
+    module = re.search(r"module\s+(\w+)\s*\(([^)]*)\)", text)
+    names = module.group(2)
     order = []
     for name in (n.strip() for n in names.split(",")):
         bus = re.match(r"(\w+)_(\d+)$", name)
@@ -51,13 +52,14 @@ def ports(verilog):
             flat.append(name)
         else:
             flat += ["%s_%d" % (name, b) for b in sorted(bits, reverse=True)]
-    return flat
+    return module.group(1), flat
 
 
 def power(verilog, raw, spice):
     cells = kit_cells()
     count, devices = {}, 0
-    lines = [".subckt column_ctrl %s VDD VSS\n" % " ".join(ports(verilog))]
+    top, pins = ports(verilog)
+    lines = [".subckt %s %s VDD VSS\n" % (top, " ".join(pins))]
     for line in open(raw):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -67,9 +69,9 @@ def power(verilog, raw, spice):
             count[words[-1]] = count.get(words[-1], 0) + 1
             devices += cells[words[-1]]["devices"]
         lines.append(line)
-    lines.append(".ends column_ctrl\n")
+    lines.append(".ends %s\n" % top)
     with open(spice, "w") as out:
-        out.write("* column_ctrl, synthesised onto sg13g2 standard cells\n")
+        out.write("* %s, synthesised onto sg13g2 standard cells\n" % top)
         out.writelines(lines)
     print("cells = %d" % sum(count.values()))
     print("transistors = %d" % devices)
