@@ -1,4 +1,4 @@
-"""Logic bench: column_ctrl around the column model in Icarus, with its reset test."""
+"""Logic bench: the bank's logic and the standalone column_ctrl around the column model in Icarus, with their reset tests."""
 import os
 import re
 import subprocess
@@ -6,27 +6,28 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["model/column_model.sv", "rtl/column_ctrl.sv", "tests/logic/column_bench.sv"]
-SUMMARY = re.compile(r"column_bench summary: checks = (\d+) failures = (\d+) reset_unknowns = (\d+)")
+RTL = ["rtl/bank_ctrl.sv", "rtl/column_capture.sv", "rtl/column_ctrl.sv", "rtl/bank.sv"]
+BENCHES = ["column_bench", "bank_bench"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def read_summary(text):
+def read_summary(text, bench="column_bench"):
     """failures and reset_unknowns from the one summary line that the bench prints as it finishes."""
-    lines = [line.strip() for line in text.splitlines() if line.lstrip().startswith("column_bench summary")]
+    pattern = re.compile(re.escape(bench) + r" summary: checks = (\d+) failures = (\d+) reset_unknowns = (\d+)")
+    lines = [line.strip() for line in text.splitlines() if line.lstrip().startswith(f"{bench} summary")]
     if not lines:
-        raise BenchError("no summary line: the bench ended early")
+        raise BenchError(f"no summary line from {bench}: the bench ended early")
     if len(lines) > 1:
-        raise BenchError(f"{len(lines)} summary lines")
-    match = SUMMARY.fullmatch(lines[0])
+        raise BenchError(f"{len(lines)} summary lines from {bench}")
+    match = pattern.fullmatch(lines[0])
     if not match:
         raise BenchError(f"garbled summary line: {lines[0]!r}")
     checks, failures, unknowns = (int(group) for group in match.groups())
     if checks == 0:
-        raise BenchError("the bench checked nothing")
+        raise BenchError(f"{bench} checked nothing")
     return failures, unknowns
 
 
@@ -44,17 +45,23 @@ def run(command, folder, log, timeout):
     return done.stdout
 
 
-def bench(folder):
+def bench(folder, name):
     folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "tests/logic"), "-s", "column_bench", "-o", "column_bench.vvp",
-         *(str(ROOT / source) for source in SOURCES)], folder, "compile.log", 300)
-    return read_summary(run(["vvp", "-n", "column_bench.vvp"], folder, "column_bench.log", 600))
+    sources = ["model/column_model.sv", *RTL, f"tests/logic/{name}.sv"]
+    run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "tests/logic"), "-s", name,
+         "-o", f"{name}.vvp", *(str(ROOT / source) for source in sources)], folder, f"{name}_compile.log", 300)
+    return read_summary(run(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log", 900), name)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic_bench")
+    failures = unknowns = 0
     try:
-        failures, unknowns = bench(folder)
+        for name in BENCHES:
+            bench_failures, bench_unknowns = bench(folder, name)
+            print(f"{name}: failures {bench_failures}, reset unknowns {bench_unknowns}")
+            failures += bench_failures
+            unknowns += bench_unknowns
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

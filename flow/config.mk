@@ -1,12 +1,19 @@
-# column_ctrl through the stock ORFS flow for ihp-sg13g2
+# The bank's logic (or bank_ctrl alone, FLOW_DESIGN = bank_ctrl) through the stock ORFS flow for ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 
-export DESIGN_NAME     = column_ctrl
-export DESIGN_NICKNAME = column_ctrl
+FLOW_DESIGN ?= bank
+
+export DESIGN_NAME     = $(FLOW_DESIGN)
+export DESIGN_NICKNAME = $(FLOW_DESIGN)
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/column_ctrl.sv)
-export SDC_FILE           = $(FLOW_DIR)/column_ctrl.sdc
+ifeq ($(FLOW_DESIGN),bank)
+export VERILOG_FILES = $(RTL_DIR)/bank_ctrl.sv $(RTL_DIR)/column_capture.sv $(RTL_DIR)/bank.sv
+else
+export VERILOG_FILES = $(RTL_DIR)/bank_ctrl.sv
+endif
+export SDC_FILE           = $(FLOW_DIR)/bank.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 export CORNERS        = slow fast
@@ -33,7 +40,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_si
 # Divided clocks are created after the tree, then timing is repaired
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
-export COLUMN_CTRL_SDC        = $(SDC_FILE)
+export FLOW_SDC               = $(SDC_FILE)
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05

@@ -1,7 +1,7 @@
 # Divided and gated clocks on the built tree, then the repair that the
 # clock tree step skipped
 set ::clock_tree_built 1
-read_sdc $::env(COLUMN_CTRL_SDC)
+read_sdc $::env(FLOW_SDC)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

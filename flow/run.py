@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""column_ctrl through the stock ORFS flow, judged at the slow and fast corners."""
+"""The bank's logic through the stock ORFS flow, judged at the slow and fast corners."""
 
 import os
 import re
@@ -16,7 +16,7 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-CORES = 3
+CORES = 2
 
 SLACK = re.compile(r"(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)")
 ENDPOINT = re.compile(r"^Endpoint: (\S+)", re.M)
@@ -71,7 +71,7 @@ def time_corner(name, results, out, flow_home, antennas):
         CORNER_LIB=str(flow_home / PLATFORM_LIB / CORNERS[name]),
         FINAL_ODB=str(results / "6_final.odb"),
         FINAL_SPEF=str(results / "6_final.spef"),
-        COLUMN_CTRL_SDC=str(FLOW / "column_ctrl.sdc"),
+        FLOW_SDC=str(FLOW / "bank.sdc"),
         TIMING_PREFIX=str(prefix),
         CHECK_ANTENNAS="1" if antennas else "0",
     )
@@ -112,27 +112,33 @@ def flow_environment():
     return env
 
 
-def main():
-    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+def run_flow(design, out):
+    """ORFS from RTL to a routed block in out/orfs; returns its results folder and reports folder."""
     work = out / "orfs"
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if work.exists():
         shutil.rmtree(work)
     out.mkdir(parents=True, exist_ok=True)
-
-    start = time.monotonic()
     with open(out / "orfs.log", "w") as log:
         run = subprocess.run(
             ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-             f"WORK_HOME={work}"],
+             f"FLOW_DESIGN={design}", f"WORK_HOME={work}"],
             stdout=log, stderr=subprocess.STDOUT,
             env=flow_environment())
     if run.returncode:
         raise FlowError(f"ORFS stopped (exit {run.returncode}), see {out / 'orfs.log'}")
+    return (work / "results" / "ihp-sg13g2" / design / "base",
+            work / "reports" / "ihp-sg13g2" / design / "base")
+
+
+def main():
+    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+    start = time.monotonic()
+    results, reports = run_flow("bank", out)
     flow_seconds = time.monotonic() - start
 
-    results = work / "results" / "ihp-sg13g2" / "column_ctrl" / "base"
-    reports = work / "reports" / "ihp-sg13g2" / "column_ctrl" / "base"
     drc = route_drc(reports)
     corners = {name: time_corner(name, results, out, flow_home, name == "slow")
                for name in CORNERS}

@@ -3,7 +3,7 @@ read_liberty $::env(CORNER_LIB)
 read_db $::env(FINAL_ODB)
 read_spef $::env(FINAL_SPEF)
 set ::clock_tree_built 1
-read_sdc $::env(COLUMN_CTRL_SDC)
+read_sdc $::env(FLOW_SDC)
 
 # The loads that the SDC sets are timed only once the SPEF is read again
 read_spef $::env(FINAL_SPEF)
