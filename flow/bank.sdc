@@ -86,14 +86,22 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     -edges {67 69 147} [clock_gate {*blank_first$*/CLK}]
   set code_clocks {}
   if {[llength $comparator_clock]} {
+    # copy is high in cycles 256 to 263, phase clock edges 65 to 67 of 80
     create_generated_clock -name code -source $hrst_source -master_clock phase \
-      -edges {67 69 147} [clock_gate {*capture.code_gray*0*$*/GATE}]
+      -edges {65 67 145} [clock_gate {*capture.code_gray*0*$*/GATE}]
     set code_clocks code
 
-    # The capture latches close at the copy (cycle 264) at the latest, and
-    # the comparators answer only after the clearing edge of cycle 304, when
-    # the latches are no longer armed. The code latches, open in cycles 264
-    # to 271, so never see the capture latches move.
+    # The code is copied in cycles 256 to 263 and read with VALID, which
+    # rises after edge 264, so the code outputs have until edge 265, nine
+    # edges after the copy.
+    set_multicycle_path -setup -end 9 -from [get_clocks code] -to [get_ports {code[*]}]
+    set_multicycle_path -hold -end 8 -from [get_clocks code] -to [get_ports {code[*]}]
+
+    # A capture latch that has not closed by the copy reads a bus that has
+    # held Gray(255) since the falling edge before edge 255, and the
+    # comparators answer only after the clearing edge of cycle 304, when the
+    # latches are no longer armed. The code latches so never see the capture
+    # latches move.
     set_false_path -from [get_clocks cmp] -to [get_clocks code]
 
     # arm opens the capture latches in slot 39 and closes them at the copy,

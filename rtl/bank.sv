@@ -19,12 +19,12 @@ module bank #(
     output logic [8*N-1:0] code
 );
 
-  logic       bank_clk, arm;
+  logic       bank_clk, arm, copy;
   logic [7:0] bus;
 
   bank_ctrl control (
       .clk, .rst_n, .fgrst_req, .cmp_clk(bank_clk), .cmp_clk_n(), .pre_b, .smp_b, .hrst_b,
-      .rrst_b, .ramp_en, .rst, .valid, .arm, .bus, .count(), .gate_window(), .clear()
+      .rrst_b, .ramp_en, .rst, .valid, .arm, .copy, .bus, .count(), .gate_window(), .clear()
   );
 
   // In simulation the bus reaches column k BUS_STEP * k after the register,
@@ -42,7 +42,7 @@ module bank #(
 `endif
 
     column_capture capture (
-        .rst_n, .cmp_clk(bank_clk), .ramp_en, .arm, .hrst_b, .bus(bus_here), .cmp(cmp[k]),
+        .rst_n, .cmp_clk(bank_clk), .ramp_en, .arm, .copy, .bus(bus_here), .cmp(cmp[k]),
         .column_clk(cmp_clk[k]), .code(code[8*k +: 8])
     );
   end

@@ -27,16 +27,16 @@ module bank_cosim (
   initial #0.01 reset_n = rst_n;
   always @(rst_n) if ($realtime > 0.01) reset_n = rst_n;
 
-  logic       bank_clk, arm;
+  logic       bank_clk, arm, copy;
   logic [7:0] bus;
 
   bank_ctrl control (
       .clk, .rst_n(reset_n), .fgrst_req, .cmp_clk(bank_clk), .cmp_clk_n(), .pre_b, .smp_b,
-      .hrst_b, .rrst_b, .ramp_en, .rst, .valid, .arm, .bus, .count(), .gate_window(), .clear()
+      .hrst_b, .rrst_b, .ramp_en, .rst, .valid, .arm, .copy, .bus, .count(), .gate_window(), .clear()
   );
 
   column_capture capture (
-      .rst_n(reset_n), .cmp_clk(bank_clk), .ramp_en, .arm, .hrst_b, .bus, .cmp,
+      .rst_n(reset_n), .cmp_clk(bank_clk), .ramp_en, .arm, .copy, .bus, .cmp,
       .column_clk(cmp_clk), .code
   );
 

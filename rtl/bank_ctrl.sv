@@ -34,6 +34,7 @@ module bank_ctrl (
     output logic       rst,
     output logic       valid,
     output logic       arm,
+    output logic       copy,
     output logic [7:0] bus,
     output logic [8:0] count,
     output logic       gate_window,
@@ -135,7 +136,9 @@ module bank_ctrl (
 
   // gate_window opens the comparator clock gate in slots 32 and 37 to 39.
   // arm lets the columns' capture latches follow the bus from slot 39, after
-  // the clearing edge of cycle 304, to the copy at cycle 264.
+  // the clearing edge of cycle 304, to cycle 264. copy moves them to the code
+  // latches in slot 32, once the bus has stopped at Gray(255), so that the
+  // codes have settled long before VALID rises at cycle 264.
   always_ff @(posedge phase_clk or negedge rst_n)
     if (!rst_n) begin
       pre_b       <= `CTRL_DELAY 1'b0;
@@ -145,6 +148,7 @@ module bank_ctrl (
       ramp_en     <= `CTRL_DELAY 1'b0;
       clear       <= `CTRL_DELAY 1'b0;
       arm         <= `CTRL_DELAY 1'b0;
+      copy        <= `CTRL_DELAY 1'b0;
       gate_window <= `CTRL_DELAY 1'b1;
       valid       <= `CTRL_DELAY 1'b0;
       rst         <= `CTRL_DELAY 1'b0;
@@ -156,6 +160,7 @@ module bank_ctrl (
       ramp_en     <= `CTRL_DELAY slot_next <= 6'd32;
       clear       <= `CTRL_DELAY slot_next == 6'd39;
       arm         <= `CTRL_DELAY slot_next <= 6'd32 || slot_next == 6'd39;
+      copy        <= `CTRL_DELAY slot_next == 6'd32;
       gate_window <= `CTRL_DELAY slot_next == 6'd32 || slot_next >= 6'd37;
       valid       <= `CTRL_DELAY slot_next == 6'd33
                                  && !(fg_seen || rst || blank_first || blank_second);
@@ -218,7 +223,7 @@ module bank_ctrl (
   // instead would leave its top bits a few tenths of a nanosecond before the
   // falling edge at the slow corner. The bus stops at Gray(255), from the
   // falling edge before edge 255 until slot 39, so a column that crosses late
-  // or never reads 255, and the copy at cycle 264 sees a still bus.
+  // or never reads 255, and the copy in slot 32 sees a still bus.
   localparam logic [7:0] BUS_LAST = 8'b1000_0000;
 
   function automatic logic [7:0] gray_next(input logic [7:0] gray);

@@ -2,7 +2,7 @@
 
 // bank_ctrl as d_cosim sees it, ports in this order:
 //   inputs  clk rst_n fgrst_req
-//   outputs cmp_clk pre_b smp_b hrst_b rrst_b ramp_en rst valid arm bus[7:0]
+//   outputs cmp_clk pre_b smp_b hrst_b rrst_b ramp_en rst valid arm bus[7:0] copy
 // The reset is held high until 10 ps and then follows rst_n, because d_cosim
 // starts every input at 0 without an event and the flops would never see
 // their asynchronous reset.
@@ -19,7 +19,8 @@ module bank_ctrl_cosim (
     output logic       rst,
     output logic       valid,
     output logic       arm,
-    output logic [7:0] bus
+    output logic [7:0] bus,
+    output logic       copy
 );
 
   logic reset_n = 1'b1;
@@ -29,7 +30,7 @@ module bank_ctrl_cosim (
 
   bank_ctrl control (
       .clk, .rst_n(reset_n), .fgrst_req, .cmp_clk, .cmp_clk_n(), .pre_b, .smp_b, .hrst_b,
-      .rrst_b, .ramp_en, .rst, .valid, .arm, .bus, .count(), .gate_window(), .clear()
+      .rrst_b, .ramp_en, .rst, .valid, .arm, .copy, .bus, .count(), .gate_window(), .clear()
   );
 
 endmodule

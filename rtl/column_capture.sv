@@ -4,8 +4,8 @@
 // passes the bank's comparator clock until the comparator has decided, and
 // again after the ramp for the clearing edge of cycle 304. The capture
 // latches follow the Gray count bus while the bank arms them and close when
-// the comparator output rises, and the copy at cycle 264 moves them to the
-// code latches, which hold the code until the next copy.
+// the comparator output rises, and the copy in slot 32 (cycles 256 to 263)
+// moves them to the code latches, which hold the code until the next copy.
 
 `ifndef CTRL_DELAY
   `ifdef SYNTHESIS
@@ -23,7 +23,7 @@ module column_capture (
     input  logic       cmp_clk,
     input  logic       ramp_en,
     input  logic       arm,
-    input  logic       hrst_b,
+    input  logic       copy,
     input  logic [7:0] bus,
     input  logic       cmp,
     output logic       column_clk,
@@ -49,10 +49,10 @@ module column_capture (
     if (!rst_n)           held <= `CTRL_DELAY 8'd0;
     else if (arm && !cmp) held <= `CTRL_DELAY bus;
 
-  // Code, copied while hrst_b is low (cycles 264 to 271)
+  // Code
   always_latch
-    if (!rst_n)       code_gray <= `CTRL_DELAY 8'd0;
-    else if (!hrst_b) code_gray <= `CTRL_DELAY held;
+    if (!rst_n)     code_gray <= `CTRL_DELAY 8'd0;
+    else if (copy)  code_gray <= `CTRL_DELAY held;
 
   // Gray to binary after the code latches, so the XOR chain moves once a
   // conversion and not with the bus

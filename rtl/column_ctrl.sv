@@ -38,7 +38,7 @@ module column_ctrl (
 
   bank_ctrl control (
       .clk, .rst_n, .fgrst_req, .cmp_clk, .cmp_clk_n, .pre_b, .smp_b, .hrst_b, .rrst_b,
-      .ramp_en, .rst, .valid, .arm(), .bus(), .count, .gate_window, .clear
+      .ramp_en, .rst, .valid, .arm(), .copy(), .bus(), .count, .gate_window, .clear
   );
 
   // Synchroniser

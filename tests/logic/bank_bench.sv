@@ -48,8 +48,8 @@ module bank_bench;
 
   // Cycle bookkeeping
   // t_zero is the rising edge of cycle 0 after the last reset. Frame f is
-  // cycles 320 f to 320 f + 319, and its code at cycle 264 is the crossing
-  // of its own ramp (cycles 0 to 263).
+  // cycles 320 f to 320 f + 319, and its code, copied in cycle 256 and
+  // checked at cycle 264, is the crossing of its own ramp (cycles 0 to 263).
   real t_zero = 1.0e9;
   int  abs_cycle = -1;
 
@@ -219,7 +219,7 @@ module bank_bench;
         for (int c = 0; c < N; c++) check_code(frame, c);
         check(aim_edge[frame] == -2 || (forced[NEAR] && forced[FAR]),
               $sformatf("frame %0d: near and far columns not on the testbench", frame));
-      end else if (phase != 264 && phase != 0)
+      end else if (phase != 256 && n > 0)
         check(code === code_before, $sformatf("code moved in cycle %0d", phase));
       code_before = code;
 
