@@ -17,7 +17,7 @@ DRAWN    = pixel_replica integrator follower comparator bias ramp_gen
 GDS      = $(DRAWN:%=build/gds/%.gds)
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke layout clean-logic
+.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke bank-cosim-smoke layout clean-logic
 
 # The test command: Python tests, the logic test, then every configuration in signoff/.
 # Only SIGNOFF PASS on the last line is signed off; SIGNOFF OPEN lists what is still pending.
@@ -119,6 +119,12 @@ $(LOGIC)/%_cosim.vvp: $(RTL) rtl/%_cosim.sv | $(LOGIC)
 cosim-smoke: cosim
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(LOGIC)/.spiceinit
 	cd $(LOGIC) && ngspice -b ../../benches/cosim_smoke.sp | tee cosim_smoke.log
+
+# The same deck on one column of the bank (bank_ctrl and one column_capture)
+bank-cosim-smoke: cosim
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(LOGIC)/.spiceinit
+	sed 's/"column_ctrl.vvp"/"bank_cosim.vvp"/' benches/cosim_smoke.sp > $(LOGIC)/bank_cosim_smoke.sp
+	cd $(LOGIC) && ngspice -b bank_cosim_smoke.sp | tee bank_cosim_smoke.log
 
 $(LOGIC) $(SYNTH):
 	mkdir -p $@

@@ -88,7 +88,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   if {[llength $comparator_clock]} {
     # copy is high in cycles 256 to 263, phase clock edges 65 to 67 of 80
     create_generated_clock -name code -source $hrst_source -master_clock phase \
-      -edges {65 67 145} [clock_gate {*capture.code_gray*0*$*/GATE}]
+      -edges {65 67 145} [clock_gate {*code_latch/GATE}]
     set code_clocks code
 
     # The code is copied in cycles 256 to 263 and read with VALID, which

@@ -23,6 +23,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
+# The bank has 650 ports; at the default two tracks apart the Metal3 pins
+# left spacing violations that detailed routing could not clear
+export PLACE_PINS_ARGS = -min_distance 4 -min_distance_in_tracks
+
 # Timing-driven placement starts by removing every buffer, which would take
 # the clock buffers of the count stages (dont_touch leaves them unpowered)
 export GPL_TIMING_DRIVEN = 0

@@ -44,15 +44,26 @@ module column_capture (
   // The bus changes once a count, so a latch that closes while it moves
   // reads one of two neighbouring counts.
   logic [7:0] held, code_gray;
+  logic       held_open;
 
+  assign held_open = arm & ~cmp;
+
+`ifdef SYNTHESIS
+  // Kit latches with a reset of their own, so that the flow does not build
+  // the reset of sixteen latches a column from gates
+  for (genvar i = 0; i < 8; i++) begin : g_latch
+    sg13g2_dlhrq_1 held_latch (.D(bus[i]), .GATE(held_open), .RESET_B(rst_n), .Q(held[i]));
+    sg13g2_dlhrq_1 code_latch (.D(held[i]), .GATE(copy), .RESET_B(rst_n), .Q(code_gray[i]));
+  end
+`else
   always_latch
-    if (!rst_n)           held <= `CTRL_DELAY 8'd0;
-    else if (arm && !cmp) held <= `CTRL_DELAY bus;
+    if (!rst_n)         held <= `CTRL_DELAY 8'd0;
+    else if (held_open) held <= `CTRL_DELAY bus;
 
-  // Code
   always_latch
     if (!rst_n)     code_gray <= `CTRL_DELAY 8'd0;
     else if (copy)  code_gray <= `CTRL_DELAY held;
+`endif
 
   // Gray to binary after the code latches, so the XOR chain moves once a
   // conversion and not with the bus
