@@ -5,7 +5,7 @@ PDK      = ihp-sg13g2
 export PDK_ROOT PDK
 
 IVERILOG = iverilog -g2012
-RTL      = rtl/column_ctrl.sv
+RTL      = rtl/bank_ctrl.sv rtl/column_capture.sv rtl/column_ctrl.sv
 LOGIC    = build/logic
 SYNTH    = build/synth
 
@@ -17,7 +17,7 @@ DRAWN    = pixel_replica integrator follower comparator bias ramp_gen
 GDS      = $(DRAWN:%=build/gds/%.gds)
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke layout clean-logic
+.PHONY: test test-python test-logic signoff typical synth cosim cosim-smoke bank-cosim-smoke layout clean-logic
 
 # The test command: Python tests, the logic test, then every configuration in signoff/.
 # Only SIGNOFF PASS on the last line is signed off; SIGNOFF OPEN lists what is still pending.
@@ -49,13 +49,16 @@ test-logic: $(LOGIC)/column_ctrl_tb.vvp
 $(LOGIC)/column_ctrl_tb.vvp: $(RTL) tests/logic/column_ctrl_tb.sv tests/logic/fg_reset_expected.svh | $(LOGIC)
 	$(IVERILOG) -I tests/logic -o $@ $(RTL) tests/logic/column_ctrl_tb.sv
 
-synth: $(SYNTH)/column_ctrl.spice
+synth: $(SYNTH)/column_ctrl.spice $(SYNTH)/column_capture.spice
 
-$(SYNTH)/column_ctrl.spice: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(SYNTH)
+# One Yosys run maps both; column_capture.spice is the column slice's logic in the power bench
+$(SYNTH)/column_ctrl.spice $(SYNTH)/column_capture.spice &: $(RTL) scripts/synth.ys scripts/spice_cells.py | $(SYNTH)
 	python3 scripts/spice_cells.py stubs $(SYNTH)/cell_ports.v
 	TMPDIR=/tmp yosys -q -l $(SYNTH)/yosys.log -s scripts/synth.ys
-	python3 scripts/spice_cells.py power $(SYNTH)/column_ctrl.v $(SYNTH)/column_ctrl.raw.spice $@ \
+	python3 scripts/spice_cells.py power $(SYNTH)/column_ctrl.v $(SYNTH)/column_ctrl.raw.spice $(SYNTH)/column_ctrl.spice \
 	  | tee $(SYNTH)/counts.txt
+	python3 scripts/spice_cells.py power $(SYNTH)/column_capture.v $(SYNTH)/column_capture.raw.spice \
+	  $(SYNTH)/column_capture.spice | tee $(SYNTH)/column_capture_counts.txt
 
 # drawn cells, from the one layout script
 layout: $(GDS)
@@ -105,14 +108,23 @@ plots:
 	python3 scripts/plots.py
 
 # d_cosim loads the compiled design through the ivlng shim
-cosim: $(LOGIC)/column_ctrl.vvp
+cosim: $(LOGIC)/column_ctrl.vvp $(LOGIC)/bank_cosim.vvp $(LOGIC)/bank_ctrl_cosim.vvp
 
 $(LOGIC)/column_ctrl.vvp: $(RTL) rtl/column_ctrl_cosim.sv | $(LOGIC)
 	$(IVERILOG) -s column_ctrl_cosim -o $@ $(RTL) rtl/column_ctrl_cosim.sv
 
+$(LOGIC)/%_cosim.vvp: $(RTL) rtl/%_cosim.sv | $(LOGIC)
+	$(IVERILOG) -s $*_cosim -o $@ $(RTL) rtl/$*_cosim.sv
+
 cosim-smoke: cosim
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(LOGIC)/.spiceinit
 	cd $(LOGIC) && ngspice -b ../../benches/cosim_smoke.sp | tee cosim_smoke.log
+
+# The same deck on one column of the bank (bank_ctrl and one column_capture)
+bank-cosim-smoke: cosim
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(LOGIC)/.spiceinit
+	sed 's/"column_ctrl.vvp"/"bank_cosim.vvp"/' benches/cosim_smoke.sp > $(LOGIC)/bank_cosim_smoke.sp
+	cd $(LOGIC) && ngspice -b bank_cosim_smoke.sp | tee bank_cosim_smoke.log
 
 $(LOGIC) $(SYNTH):
 	mkdir -p $@
