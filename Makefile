@@ -13,7 +13,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS     = $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 TYPICAL  = tt_1p20V_27C
 
-DRAWN    = pixel_replica integrator follower comparator bias ramp_gen
+DRAWN    = pixel_replica integrator follower comparator bias ramp_gen bias_ref
 GDS      = $(DRAWN:%=build/gds/%.gds)
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 

@@ -3,12 +3,19 @@
 
 * reference diode and its 1:1 copy into the PMOS diode
 * Both are self-cascoded, because a plain 8u/8u copy with its drain 0.4 V above the diode's ran
-* 17% high at tt. The copy's error is common to every output and to the ramp's copy, so it
-* cancels in the codes.
+* 17% high at tt, and a 16u/0.5u top device still 7%. What is left is common to every output and
+* to the ramp's copy, so it cancels in the codes.
 XMNI ni IREF VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMNIc IREF IREF ni VSS sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.7u pd=64.7u  ; 32x the bottom's W/L
+* top devices four 8u/1u units each, 32 times the bottom's W/L
+XMNIc0 IREF IREF ni VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNIc1 IREF IREF ni VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNIc2 IREF IREF ni VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNIc3 IREF IREF ni VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMNC nc IREF VSS VSS sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMNCc pg IREF nc VSS sg13_lv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.7u pd=64.7u
+XMNCc0 pg IREF nc VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNCc1 pg IREF nc VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNCc2 pg IREF nc VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNCc3 pg IREF nc VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * PMOS diode, one unit pair like every output
 XMPI pi pg VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 16 um2 of gate, about 0.5% sigma a unit at 1 uA

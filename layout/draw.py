@@ -1003,6 +1003,135 @@ def draw_bias(layout):
     return top
 
 
+def unit_columns(top, kind, lower, upper, count, pitch, y_long):
+    """Self-cascode unit pairs standing as columns from x = 0: the lower device turned, its gate pad on
+    the left, the upper device upright above it with its gate pad on top. Each lower device's source
+    strip runs down to y_long - 0.7. Returns, for each column, its x, both actives, the lower gate's pad
+    x, the upper gate's centre x and the drain strip's x range."""
+    layout = top.layout()
+    lower_cell = layout.create_cell(kind, "SG13_dev", {"w": f"{lower[0]}u", "l": f"{lower[1]}u", "ng": 1})
+    width, length = upper
+    columns = []
+    for index in range(count):
+        x = index * pitch
+        low = place_turned(top, lower_cell, x, y_long)
+        x_pad = gate_beside(top, low, low.center().y, low.bottom + 0.34, low.top - 0.34, 0.45)
+        via1(top, x_pad, low.center().y)
+        y_upper = low.top + 0.5
+        place(top, kind, {"w": f"{width}u", "l": f"{length}u", "ng": 1}, x, y_upper)
+        up = pya.DBox(x, y_upper, x + length + 0.68, y_upper + width)
+
+        # upper gate pad on top
+        y_gate = up.top + 0.37
+        x_gate = x + 0.34 + length / 2
+        box(top, POLY, x + 0.34, up.top, x + 0.34 + length, y_gate + 0.18)
+        box(top, CONT, x_gate - 0.08, y_gate - 0.08, x_gate + 0.08, y_gate + 0.08)
+        via1(top, x_gate, y_gate)
+
+        # unit node, lower drain to upper source, and the lower source down to the rail
+        box(top, METAL1, x, low.top - 0.23, x + 0.3, up.bottom + 0.5)
+        box(top, METAL1, low.left, y_long - 0.7, low.right, low.bottom + 0.23)
+
+        # lower gate up to the gate line on Metal2
+        box(top, METAL2, x_pad - 0.1, low.center().y, x_pad + 0.1, y_gate)
+        drain = (x + length + 0.45, x + length + 0.61)
+        columns.append((x, low, up, x_pad, x_gate, drain))
+    y_gate = columns[0][2].top + 0.37
+    box(top, METAL2, columns[0][3] - 0.15, y_gate - 0.15, columns[-1][4] + 0.15, y_gate + 0.15)
+    return columns, y_gate
+
+
+# bias_ref columns, left to right: the ramp's unit, the input unit, then IOUT0 to IOUT63
+REF_PITCH = 5.3
+REF_NMOS = [  # name, length, x, nodes of the left and right strips
+    ("MNR", 8, 0.88, "VBN", "VSS"),
+    ("MNCc0", 1, 11.0, "nc", "pg"), ("MNCc1", 1, 13.18, "pg", "nc"), ("MNCc2", 1, 15.36, "nc", "pg"),
+    ("MNCc3", 1, 17.54, "pg", "nc"), ("MNC", 8, 19.72, "nc", "VSS"), ("MNI", 8, 28.9, "VSS", "ni"),
+    ("MNIc0", 1, 38.08, "ni", "IREF"), ("MNIc1", 1, 40.26, "IREF", "ni"), ("MNIc2", 1, 42.44, "ni", "IREF"),
+    ("MNIc3", 1, 44.62, "IREF", "ni"),
+]
+
+
+def draw_bias_ref(layout):
+    top = layout.create_cell("bias_ref")
+
+    # NMOS row, all 8u wide, neighbours 0.5 um apart sharing the node between them
+    strips = {}
+    pads = []
+    for name, length, x, left, right in REF_NMOS:
+        place(top, "nmos", {"w": "8u", "l": f"{length}u", "ng": 1}, x, 0)
+        strips.setdefault(left, []).append(x + 0.15)
+        strips.setdefault(right, []).append(x + length + 0.53)
+        pads.append(gate_below(top, x + 0.34, x + 0.34 + length))
+    for (name, length, x, left, right), (_, _, x_next, left_next, _) in zip(REF_NMOS, REF_NMOS[1:]):
+        if right == left_next:
+            box(top, METAL1, x + length + 0.45, 0.0, x_next + 0.23, 8.0)
+
+    # gate line under the row for IREF, MNR's gate on its own drain
+    box(top, METAL1, pads[1][0], -0.9, pads[-1][2], -0.6)
+    for x0, y0, x1, y1 in pads[1:]:
+        box(top, METAL1, x0, -0.9, x1, y0)
+    box(top, METAL1, 0.95, -0.46, pads[0][2], -0.1)
+    box(top, METAL1, 0.95, -0.46, 1.11, 0.0)
+    box(top, METAL1, 39.53, -0.9, 40.49, 0.0)
+
+    # strip groups joined on Metal2 across the row
+    for net, y in [("nc", 1.0), ("ni", 2.0), ("pg", 3.0), ("IREF", 4.0)]:
+        xs = sorted(set(round(x, 3) for x in strips[net]))
+        for x in xs:
+            via1(top, x, y)
+        box(top, METAL2, xs[0] - 0.15, y - 0.15, xs[-1] + 0.15, y + 0.15)
+    iref = (40.11, 5.0, 40.49, 7.0)
+
+    # VSS rail over the row with its substrate tie, the VSS strips up to it
+    vss = (0.0, 8.6, 45.5, 9.4)
+    place(top, "ptap1", {"w": "45.1u", "l": "0.5u"}, 0.2, 8.75)
+    for x in strips["VSS"]:
+        box(top, METAL1, x - 0.08, 7.9, x + 0.08, vss[1])
+
+    # PMOS columns
+    y_long = 12.6
+    columns, y_pg = unit_columns(top, "pmos", (4, 4), (4, 0.5), 66, REF_PITCH, y_long)
+    y_out = columns[0][2].top + 1.5
+    outputs = []
+    for index, (x, low, up, x_pad, x_gate, drain) in enumerate(columns):
+        if index == 1:
+            # input unit: drain to gate
+            box(top, METAL1, drain[0], up.top - 0.5, drain[1], y_pg + 0.15)
+            box(top, METAL1, x_gate, y_pg - 0.15, drain[1], y_pg + 0.15)
+        else:
+            box(top, METAL1, drain[0], up.top - 0.5, drain[1], y_out)
+            outputs.append((drain[0] - 0.05, y_out - 0.5, drain[1] + 0.05, y_out))
+
+    # VBN: the ramp's unit down to MNR's drain on Metal3
+    x_vbn = columns[0][5][0] + 0.08
+    stack(top, x_vbn, y_out - 0.3)
+    stack(top, 1.03, 5.5)
+    box(top, METAL3, x_vbn - 0.15, 5.5, x_vbn + 0.15, y_out - 0.3)
+    box(top, METAL3, 1.03 - 0.15, 5.35, x_vbn + 0.15, 5.65)
+    vbn = (0.95, 6.2, 1.11, 7.8)
+
+    # pg from the copy's drains: up over both rails on Metal2 into the input unit's gate line
+    x_pg = min(strips["pg"])
+    box(top, METAL2, x_pg - 0.1, 3.0, x_pg + 0.1, 12.25 + 0.1)
+    x_pad = columns[2][3]
+    box(top, METAL2, x_pg - 0.1, 12.15, x_pad + 0.1, 12.35)
+    box(top, METAL2, x_pad - 0.1, 12.15, x_pad + 0.1, columns[2][1].center().y)
+
+    # VDD rail with its n-well tie, one n-well and one pSD over the array
+    right = columns[-1][1].right + 0.3
+    vdd = (columns[0][3] - 0.3, 10.9, right, 11.9)
+    place(top, "ntap1", {"w": f"{vdd[2] - vdd[0] - 0.4:.2f}u", "l": "1u"}, vdd[0] + 0.2, vdd[1])
+    box(top, NWELL, vdd[0] - 0.1, vdd[1] - 0.5, vdd[2] + 0.1, columns[0][2].top + 0.9)
+    box(top, PSD, columns[0][3] - 0.3, y_long - 0.18, right, columns[0][2].top + 0.65)
+
+    for name, shape in [("IREF", iref), ("VBN", vbn), ("VDD", vdd), ("VSS", vss)]:
+        port(top, name, *shape)
+    for index, shape in enumerate(outputs[1:]):
+        port(top, f"IOUT{index}", *shape)
+    return top
+
+
 def draw_ramp_gen(layout):
     top = layout.create_cell("ramp_gen")
     y_p = 9.2
@@ -1107,7 +1236,8 @@ def picture(layout, cell, path):
 
 
 CELLS = {"pixel_replica": draw_pixel_replica, "integrator": draw_integrator, "follower": draw_follower,
-         "comparator": draw_comparator, "bias": draw_bias, "ramp_gen": draw_ramp_gen}
+         "comparator": draw_comparator, "bias": draw_bias, "ramp_gen": draw_ramp_gen,
+         "bias_ref": draw_bias_ref}
 
 
 def main():
