@@ -1,14 +1,11 @@
 * ramp_gen: the bank's ramp, with its capacitor, reset switch and steered sink of 28 unit pairs
 .subckt ramp_gen VRAMP RRST_B RAMP_EN VBN VDD VSS
 
-* ramp capacitor, four plates
+* ramp capacitor
 * The line and the 64 ramp followers' gates add about 1.05 pF that is no MIM. 5.95 pF of MIM keeps
 * their share of the node near 15%, so a 10% MIM corner moves the code by under 2% against the
 * column's own MIM.
-XCR0 VRAMP VSS cap_cmim w=31.5u l=31.5u
-XCR1 VRAMP VSS cap_cmim w=31.5u l=31.5u
-XCR2 VRAMP VSS cap_cmim w=31.5u l=31.5u
-XCR3 VRAMP VSS cap_cmim w=31.5u l=31.5u
+XCR VRAMP VSS cap_cmim w=63u l=63u
 
 * reset switch
 * 28 times the column's 0.3u/0.5u for 28 times the capacitance, so it settles as fast and its gate

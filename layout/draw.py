@@ -1132,92 +1132,137 @@ def draw_bias_ref(layout):
     return top
 
 
+RAMP_PITCH = 3.7
+RAMP_UNITS = 28
+
+
 def draw_ramp_gen(layout):
     top = layout.create_cell("ramp_gen")
-    y_p = 9.2
 
-    def pad(x0, x1, centre, y_gate):
-        """Contacted poly pad under an upright gate from x0 to x1, centred at centre; returns its Metal1."""
-        y = y_p - 0.5
+    def pad(x0, x1, centre, y, gate_bottom):
+        """Contacted poly pad at height y under an upright gate from x0 to x1; returns its Metal1."""
         box(top, POLY, min(x0, centre - 0.15), y - 0.15, max(x1, centre + 0.15), y + 0.15)
-        box(top, POLY, x0, y, x1, y_gate)
+        box(top, POLY, x0, y, x1, gate_bottom)
         box(top, CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
         shape = (centre - 0.155, y - 0.155, centre + 0.155, y + 0.155)
         box(top, METAL1, *shape)
         return shape
 
-    # sink: MR1 along the bottom (VSS left, nr right), MR2 upright beside it (nr left, ns right)
-    place(top, "nmos", {"w": "2u", "l": "14u", "ng": 1}, 0, 0)
-    place(top, "nmos", {"w": "8u", "l": "2u", "ng": 1}, 15.1, 0)
-    vbn = gate_below(top, 0.34, 17.44)
-    box(top, METAL1, 14.45, 0.0, 15.33, 2.0)
+    # ramp capacitor at the bottom, its plate's Metal5 up to the VSS rail in three via stacks
+    place(top, "cmim", {"w": "63u", "l": "63u"}, 0.0, 0.0)
+    for x in (5.0, 30.0, 55.0):
+        box(top, METAL5, x - 0.5, 63.0, x + 0.5, 65.45)
+        place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+              x, 65.1)
 
-    # substrate tie along the bottom, the VSS rail, and MR1's source down to it
-    place(top, "ptap1", {"w": "20.4u", "l": "0.6u"}, -0.3, -1.4)
-    vss = (-0.3, -1.4, 20.1, -0.8)
+    # VSS rail with its substrate tie under the sink units
+    vss = (-2.5, 64.6, 107.5, 65.6)
     box(top, METAL1, *vss)
-    box(top, METAL1, 0.07, -0.8, 0.23, 0.0)
+    place(top, "ptap1", {"w": "109.6u", "l": "0.6u"}, -2.3, 64.8)
 
-    # PMOS row (n-well tie, reset switch, steering pair, inverter) with the inverter's NMOS below
-    place(top, "ntap1", {"w": "1u", "l": "1u"}, 13.6, y_p)
-    place(top, "pmos", {"w": "0.3u", "l": "0.5u", "ng": 1}, 15.27, y_p)
-    place(top, "pmos", {"w": "1u", "l": "0.13u", "ng": 1}, 16.97, y_p)
-    place(top, "pmos", {"w": "1u", "l": "0.5u", "ng": 1}, 18.10, y_p)
-    place(top, "pmos", {"w": "0.6u", "l": "0.13u", "ng": 1}, 19.70, y_p)
-    place(top, "nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}, 19.70, y_p - 1.3)
-    box(top, NWELL, 13.3, y_p - 0.31, 20.82, y_p + 1.31)
-    box(top, PSD, 15.09, y_p - 0.3, 20.69, y_p + 1.3)
+    # sink units and the cascode bias's unit as columns, all gates on VBN
+    columns, y_vbn = unit_columns(top, "nmos", (2, 14), (8, 2), RAMP_UNITS + 1, RAMP_PITCH, 66.3)
+    y_ns = columns[0][2].top + 1.5
+    for x, low, up, x_pad, x_gate, drain in columns[:RAMP_UNITS]:
+        box(top, METAL1, drain[0], up.top - 0.5, drain[1], y_ns + 0.5)
+    box(top, METAL1, columns[0][5][0], y_ns, columns[RAMP_UNITS - 1][5][1], y_ns + 0.5)
+    vbn = (20.0, y_vbn - 0.15, 30.0, y_vbn + 0.15)
+
+    # cascode MCAS turned over the ns rail, its source strip tabbed down to the rail
+    mcas = layout.create_cell("nmos", "SG13_dev", {"w": "16u", "l": "0.5u", "ng": 1})
+    cascode = place_turned(top, mcas, 4.0, 92.0)
+    box(top, METAL1, 5.0, y_ns + 0.5, 19.0, cascode.bottom + 0.23)
+    x_vcas = gate_beside(top, cascode, cascode.bottom + 0.59, cascode.bottom + 0.34, cascode.bottom + 0.84, 0.45)
+    via1(top, x_vcas, cascode.bottom + 0.59)
+
+    # second VSS rail over the cascode, joined to the first at the left edge
+    box(top, METAL1, -2.5, 93.8, 70.0, 94.4)
+    place(top, "ptap1", {"w": "72.1u", "l": "0.6u"}, -2.3, 93.8)
+    box(top, METAL1, -2.5, 64.6, -2.0, 94.4)
+
+    # cascode bias diode MNB, long, along the second rail; its gate pad at the drain end
+    place(top, "nmos", {"w": "0.3u", "l": "40u", "ng": 1}, 24.0, 94.8)
+    box(top, METAL1, 24.07, 94.4, 24.23, 95.1)
+    box(top, POLY, 63.8, 95.2, 64.34, 95.9)
+    box(top, CONT, 63.92, 95.62, 64.08, 95.78)
+    box(top, METAL1, 63.82, 95.52, 64.61, 95.88)
+    box(top, METAL1, 64.45, 94.8, 64.61, 95.88)
+    via1(top, 64.0, 95.7)
+
+    # PMOS row: reset switch, steering pair and inverter on the left, the bias mirror on the right
+    y_p = 97.5
+    place(top, "pmos", {"w": "8.4u", "l": "0.5u", "ng": 1}, 12.0, y_p)
+    place(top, "pmos", {"w": "4u", "l": "0.13u", "ng": 1}, 13.68, y_p)
+    place(top, "pmos", {"w": "2u", "l": "0.5u", "ng": 1}, 14.99, y_p)
+    place(top, "pmos", {"w": "0.6u", "l": "0.13u", "ng": 1}, 16.67, y_p)
+    place(top, "nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}, 16.67, y_p - 1.3)
+    place(top, "pmos", {"w": "1u", "l": "4u", "ng": 1}, 96.0, y_p)
+    place(top, "pmos", {"w": "1u", "l": "4u", "ng": 1}, 101.11, y_p)
+
+    # shared strips: VRAMP, nsw, VDD between the left devices, VDD between the mirror's two
+    vramp = (12.95, y_p, 13.91, y_p + 4.0)
+    box(top, METAL1, *vramp)
+    box(top, METAL1, 14.26, y_p, 15.22, y_p + 2.0)
+    box(top, METAL1, 15.94, y_p, 16.90, y_p + 0.6)
+    box(top, METAL1, 100.45, y_p, 101.34, y_p + 1.0)
 
     # gates
+    y_pad = y_p - 0.5
     gate_bottom = y_p - 0.18
-    rrst_b = pad(15.61, 16.11, 15.86, gate_bottom)
-    pad(17.31, 17.44, 17.175, gate_bottom)
-    dump_gate = pad(18.44, 18.94, 18.69, gate_bottom)
-    inverter_gate = pad(20.04, 20.17, 19.905, gate_bottom)
-    box(top, POLY, 20.04, y_p - 0.82, 20.17, gate_bottom)
-
-    # VRAMP: reset drain and switch source
-    vramp = (16.22, y_p, 17.20, y_p + 0.3)
-    box(top, METAL1, *vramp)
-
-    # ns: MR2 drain straight up to the switch, on to the dump device
-    box(top, METAL1, 17.55, 8.0, 17.71, y_p)
-    box(top, METAL1, 17.55, y_p, 18.33, y_p + 1.0)
-
-    # RAMP_EN: dump gate and inverter gate
+    rrst_b = pad(12.34, 12.84, 12.59, y_pad, gate_bottom)
+    switch_gate = pad(14.02, 14.15, 14.085, y_pad, gate_bottom)
+    dump_gate = pad(15.33, 15.83, 15.58, y_pad, gate_bottom)
+    inverter_gate = pad(17.01, 17.14, 16.915, y_pad, gate_bottom)
+    box(top, POLY, 17.01, y_p - 1.0, 17.14, gate_bottom)
     ramp_en = (dump_gate[0], dump_gate[1], inverter_gate[2], inverter_gate[3])
     box(top, METAL1, *ramp_en)
+    mirror_left = pad(96.34, 100.34, 98.34, y_pad, gate_bottom)
+    mirror_right = pad(101.45, 105.45, 103.45, y_pad, gate_bottom)
 
-    # en_b: inverter drains, over to the switch gate in Metal2
-    box(top, METAL1, 20.28, y_p - 1.0, 20.44, y_p)
-    via1_bar(top, 20.36, y_p - 0.5, True)
-    via1_bar(top, 17.175, y_p - 0.5)
-    wire(top, METAL2, 17.175, y_p - 0.5, 20.36, y_p - 0.5)
+    # en_b: inverter drains, over to the switch gate on Metal2
+    box(top, METAL1, 17.25, y_p - 1.3, 17.41, y_p + 0.6)
+    via1_bar(top, 17.33, y_p - 1.15, True)
+    via1(top, 14.085, y_pad)
+    wire(top, METAL2, 14.085, y_p - 1.15, 17.33, y_p - 1.15)
+    wire(top, METAL2, 14.085, y_p - 1.15, 14.085, y_pad)
 
-    # inverter source down to the VSS rail
-    box(top, METAL1, 19.70, -0.8, 20.0, y_p - 1.3)
+    # inverter source down to the second VSS rail
+    box(top, METAL1, 16.74, 94.4, 16.90, y_p - 1.0)
 
-    # VDD rail over the row: tie, reset source, dump drain, inverter source
-    vdd = (13.6, y_p + 1.25, 20.51, y_p + 1.55)
-    box(top, METAL1, *vdd)
-    box(top, METAL1, 13.68, y_p + 0.9, 14.52, y_p + 1.25)
-    box(top, METAL1, 15.34, y_p + 0.2, 15.50, y_p + 1.25)
-    box(top, METAL1, 19.05, y_p + 0.9, 19.21, y_p + 1.25)
-    box(top, METAL1, 19.77, y_p + 0.5, 19.93, y_p + 1.25)
+    # nsw: cascode drain up to the steering pair on Metal3
+    stack(top, 14.74, cascode.top - 0.15)
+    stack(top, 14.74, y_p + 1.0)
+    wire(top, METAL3, 14.74, cascode.top - 0.15, 14.74, y_p + 1.0, 0.15)
 
-    # ramp capacitor over MR1, bottom plate down to the VSS rail, top plate out to VRAMP
-    # The top plate's TopMetal1 sits 0.48 um inside the MIM at this size, so the strip runs
-    # 0.8 um into it.
-    place(top, "cmim", {"w": "12.3u", "l": "12.3u"}, 0.0, -0.85)
-    place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-          6.0, -1.1)
+    # pb: the bias unit's drain up to the mirror's gates and the diode's drain
+    x, low, up, x_pad, x_gate, drain = columns[RAMP_UNITS]
+    box(top, METAL1, drain[0], up.top - 0.5, drain[1], mirror_right[3])
+    box(top, METAL1, mirror_left[0], mirror_left[1], drain[1], mirror_left[3])
+    box(top, METAL1, 105.56, mirror_left[1], 105.72, y_p + 1.0)
+
+    # vcas: MNB, the cascode's gate and the mirror's output on Metal2
+    wire(top, METAL2, x_vcas, 95.7, 96.15, 95.7)
+    wire(top, METAL2, x_vcas, cascode.bottom + 0.59, x_vcas, 95.7)
+    via1(top, 96.15, y_p + 0.5)
+    wire(top, METAL2, 96.15, 95.7, 96.15, y_p + 0.5)
+
+    # ramp capacitor's top plate up to VRAMP on TopMetal1
     place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-          16.71, y_p + 0.3)
-    box(top, TOP_METAL1, 11.0, y_p + 0.3 - 0.82, 16.71, y_p + 0.3 + 0.82)
+          13.43, y_p + 2.5)
+    box(top, TOP_METAL1, 12.61, 50.0, 14.25, y_p + 2.5 + 0.82)
 
-    for name, shape in [("VRAMP", vramp), ("RRST_B", rrst_b), ("RAMP_EN", ramp_en), ("VBN", vbn),
-                        ("VDD", vdd), ("VSS", vss)]:
+    # VDD rail over the PMOS row with its n-well tie: reset source, dump and inverter sources, mirror
+    vdd = (11.5, y_p + 9.0, 106.3, y_p + 10.0)
+    place(top, "ntap1", {"w": f"{vdd[2] - vdd[0] - 0.4:.2f}u", "l": "1u"}, vdd[0] + 0.2, vdd[1])
+    box(top, METAL1, 12.07, y_p + 8.0, 12.23, vdd[1])
+    box(top, METAL1, 15.94, y_p, 16.10, vdd[1])
+    box(top, METAL1, 100.45, y_p, 100.61, vdd[1])
+    box(top, NWELL, 11.3, y_p - 0.5, 106.5, vdd[3] + 0.24)
+    box(top, PSD, 11.82, y_p - 0.3, 105.9, y_p + 8.7)
+
+    for name, shape in [("VRAMP", vramp), ("RRST_B", rrst_b), ("RAMP_EN", ramp_en), ("VDD", vdd), ("VSS", vss)]:
         port(top, name, *shape)
+    port(top, "VBN", *vbn, metal=METAL2)
     return top
 
 
