@@ -104,8 +104,8 @@ meas tran inear avg i(vnear) from=1000n to=1500n
 meas tran ifar avg i(vfar) from=1000n to=1500n
 meas tran irep_n avg i(vrep_near) from=1000n to=1500n
 meas tran irep_f avg i(vrep_far) from=1000n to=1500n
-let iout_near_ua = -inear*1e6
-let iout_far_ua = -ifar*1e6
+let iout_near_ua = inear*1e6
+let iout_far_ua = ifar*1e6
 let iout_far_near_pct = 100*abs(ifar/inear - 1)
 let irep_near_na = irep_n*1e9
 let irep_far_na = irep_f*1e9
@@ -147,10 +147,14 @@ echo "clock_edge_ns = $&clock_edge_ns"
 echo "bus_edge_ns = $&bus_edge_ns"
 echo "phase_edge_ns = $&phase_edge_ns"
 
-* reset of the far end: VRAMP against VDD at the end of cycle 311
+* reset of the far end from cycle 264: time to come within 0.5 mV of VDD, and the error at cycle 311
+let settled = v(vdd)[0] - 0.5m
+meas tran treset when v(vramp_far)=$&settled rise=1 from=1560n
+let reset_settle_ns = (treset - 1560n)*1e9
 meas tran vend find v(vramp_far) at=1794n
-let reset_error_mv = abs(v(vdd)[0] - vend)*1e3
-echo "reset_error_mv = $&reset_error_mv"
+let reset_error_uv = abs(v(vdd)[0] - vend)*1e6
+echo "reset_settle_ns = $&reset_settle_ns"
+echo "reset_error_uv = $&reset_error_uv"
 
 * one sample a cycle from the release at 240 ns, code k at sample 48 + k, codes 10 to 245
 linearize v(vramp) v(vramp_far) v(vramp_alone)
