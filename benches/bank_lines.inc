@@ -94,7 +94,8 @@ C4 FAR VSS 38.2f
 * VRAMP, Metal3 0.5 um wide (112.6 ohm, 118.9 fF), loaded by the other 63 columns' ramp followers
 * The loads are follower cells with their sinks on VBN, so their gate capacitance (13.2 to 13.8 fF
 * a column over the ramp's span, extracted) follows the ramp level as in the bank. Their 1 uA sinks
-* flow from VDD to AGND.
+* flow from VDD to AGND. Feed VBN from a diode of its own: the 63 sinks' gate current pulled a
+* column's 8u/8u diode low enough to cut that column's I_REP by 3%.
 .subckt ramp_line NEAR FAR VBN VDD AGND
 R0 NEAR n1 28.15
 R1 n1 n2 28.15
