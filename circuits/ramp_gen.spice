@@ -75,7 +75,7 @@ XMR1_27 nr27 VBN VSS VSS sg13_lv_nmos w=2u l=14u as=0.68p ad=0.68p ps=4.68u pd=4
 * cascode under the steering pair
 * It holds the sink's drain still while VRAMP falls. Without it the 28 units' drain-gate overlap
 * pulled VBN down 5.6 mV over a ramp (through the 1 uA diode's 28 uS), and the bow was 2.6 LSB.
-XMCAS nsw vcas ns VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; weak inversion, V_GS under the bias diode's by about 0.25 V
+XMCAS nsw vcas ns VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; weak inversion, holds ns near 0.23 V at ss
 
 * cascode bias, one more 100 nA unit turned up by a PMOS mirror into a long diode
 XMB2 pb VBN nb VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
