@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from beakion import measure
-from beakion.noise_bench import BIAS, Run, capacitance, deck_body
+from beakion import logic_bench, measure
+from beakion.noise_bench import BANK_RAMP, BIAS, Run, capacitance, deck_body
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLE = 5e-9
@@ -23,9 +23,9 @@ NERNST = 0.046
 # rather than the coupling that the transistor run prints, so that nothing in the model comes
 # from the run it is judged against.
 COUPLING = 0.308
-MODEL_SOURCES = ["model/column_model.sv", "rtl/column_ctrl.sv", "model/model_run.sv"]
-BANK_SOURCES = ["model/column_model.sv", "rtl/bank_ctrl.sv", "rtl/column_capture.sv", "rtl/bank.sv",
-                "rtl/column_ctrl.sv", "model/bank_run.sv"]
+RTL_SOURCES = logic_bench.RTL
+MODEL_SOURCES = ["model/column_model.sv", *RTL_SOURCES, "model/model_run.sv"]
+BANK_SOURCES = ["model/column_model.sv", *RTL_SOURCES, "model/bank_run.sv"]
 BANK_LINE = re.compile(r"^bank column = (\d+) ph = (\S+) offset = \S+ code = (\d+)$")
 BANK_COLUMNS = 64
 MODEL_LINE = re.compile(r"^model ph = (\S+) n1 = (\S+) code = (\S+)$")
@@ -412,7 +412,8 @@ Vrrst rrst_in 0 PWL(0 0 100n 0 100.08n {vdd})
 Vren ren_in 0 PWL(0 0 {release * 1e9}n 0 {release * 1e9 + 0.08}n {vdd})
 Xbuf_rrst rrst_b rrst_in vdd 0 sg13g2_buf_1
 Xbuf_ren ramp_en ren_in vdd 0 sg13g2_buf_1
-Xramp vramp rrst_b ramp_en vbn vdd 0 ramp_gen
+{BANK_RAMP}
+Xramp vramp rrst_b ramp_en vbn vdd 0 bank_ramp
 Xramp_follower vramp vr vbn vdd 0 follower
 Cwire_vr vr 0 5f
 Vsignal vs 0 {vdd / 2}

@@ -40,12 +40,16 @@ class Run:
 
 
 # The pixel half of pixel_replica is deselected here, with its column line on VDD.
+# the bank's ramp line with its 63 other followers, as benches/bank_ramp.inc builds it
+ROOT = Path(__file__).resolve().parent.parent
+BANK_RAMP = (f'.include "{ROOT / "benches/bank_lines.inc"}"\n'
+             f'.include "{ROOT / "benches/bank_ramp.inc"}"')
 BIAS = """Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Xbias iref vbn vcas vdd 0 bias
 Xfront vdd vrst 0 0 vcas vrst vdd 0 pixel_replica"""
 
-SCHEMATICS = Path(__file__).resolve().parent.parent / "circuits"
+SCHEMATICS = ROOT / "circuits"
 
 
 def current_noise(run, name, circuit, source):
@@ -168,10 +172,11 @@ Xintegrator col n1 vcas pre_b smp_b hrst_b vdd 0 integrator
 Xsignal n1 vs vbn vdd 0 follower"""
     c_integration = capacitance(run, "c_integration", integration_node + "\nVsample smp_b 0 0", "vn1", corner_vdd)
     c_hold = capacitance(run, "c_hold", integration_node + f"\nVsample smp_b 0 {corner_vdd}", "vn1", corner_vdd)
-    c_ramp = capacitance(run, "c_ramp", f"""Vramp vramp 0 dc {corner_vdd - 0.2} ac 1
+    c_ramp = capacitance(run, "c_ramp", f"""{BANK_RAMP}
+Vramp vramp 0 dc {corner_vdd - 0.2} ac 1
 Vreset rrst_b 0 {corner_vdd}
 Venable ramp_en 0 {corner_vdd}
-Xramp vramp rrst_b ramp_en vbn vdd 0 ramp_gen
+Xramp vramp rrst_b ramp_en vbn vdd 0 bank_ramp
 Xramp_follower vramp vr vbn vdd 0 follower""", "vramp", corner_vdd)
 
     # pixel current noise at its operating point after reset

@@ -1,4 +1,6 @@
 comparator: 1 mV decisions at the ramp follower's levels for codes 10, 128 and 245, hold, power and offset
+.include benches/bank_lines.inc
+.include benches/bank_ramp.inc
 .param vdd={vdd}
 .options method=gear reltol=1e-4
 
@@ -25,7 +27,7 @@ Vrrst rrst_in 0 pwl(0 0 100n 0 100.08n {vdd})
 Vren ren_in 0 pwl(0 0 137.5n 0 137.58n {vdd})
 Xbuf_rrst rrst_b rrst_in vfol 0 sg13g2_buf_1
 Xbuf_ren ramp_en ren_in vfol 0 sg13g2_buf_1
-Xramp vramp rrst_b ramp_en vbn vfol 0 ramp_gen
+Xramp vramp rrst_b ramp_en vbn vfol 0 bank_ramp
 Xramp_follower vramp vr_ramp vbn vfol 0 follower
 XLP vfol vr_ramp vfol vfol sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Cwire_ramp vr_ramp 0 5f

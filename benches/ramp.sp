@@ -1,4 +1,5 @@
 ramp generator: slope, span, linearity, reset and leakage, with the ramp follower
+.include benches/bank_lines.inc
 .param vdd={vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -20,7 +21,11 @@ Xbuf_en ramp_en en_in vdd vss sg13g2_buf_1
 
 * ramp under test, with a supply of its own for the VDD pin's current during the ramp
 Vddr vddr 0 {vdd}
-Xramp vramp rrst_b ramp_en vbn vddr vss ramp_gen
+Xramp vramp_near rrst_b ramp_en vbn vddr vss ramp_gen
+* the bank's ramp line to the far column, its 63 followers biased as bias_ref biases them
+Xline vramp_near vramp vbn_others vdd vss ramp_line
+Iothers vdd vbn_others 63u
+XMothers vbn_others vbn_others vss vss sg13_lv_nmos w=8u l=8u m=63 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * ramp follower and its comparator load
 Xfr vramp vr vbn vdd vss follower

@@ -1,6 +1,8 @@
 Beakion sensitivity at N1: reset at pH 7.0, then N1 sampled at pH 6.75, 7.25 and 7.0
 .include benches/frontend.inc
 .include benches/electrolyte.inc
+.include benches/bank_lines.inc
+.include benches/bank_ramp.inc
 
 .param cpass=10f qtrap=0 ttrap=1 t_release=480n t_cal=520n
 
@@ -10,7 +12,7 @@ Vrrst rrst_in 0 pwl(0 0 6000n 0 6000.1n {vdd})
 Vren ren_in 0 pwl(0 0 6037.5n 0 6037.6n {vdd})
 Xbuf_rrst rrst_b rrst_in vdd vss sg13g2_buf_1
 Xbuf_ren ramp_en ren_in vdd vss sg13g2_buf_1
-Xramp vramp rrst_b ramp_en vbn vdd vss ramp_gen
+Xramp vramp rrst_b ramp_en vbn vdd vss bank_ramp
 Xramp_follower vramp vr vbn vdd vss follower
 Cwire_vr vr vss 5f
 
