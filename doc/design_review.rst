@@ -413,3 +413,81 @@ otherwise.
        configurations, so CI runs both README commands.
      - .ci/run (make test)
      - yes
+
+Review of the bank-mode plan
+----------------------------
+
+The plan for a bank of 64 columns that share one ramp, one count and one
+sequencer was reviewed against the built column (its clean-clone run) and by
+one reviewer who read the specification, the built column and the plan, and
+worked its cases by hand. The bank as built answers each finding as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - R6.1
+     - The comparator decides a 1 mV input within 2.03 ns at ss, so a
+       decision can land near the falling edge. A Gray code decoded from the
+       ripple count passes through 126, 124, 120 and 64 between 127 and 128,
+       so a capture latch closing then reads up to 64 codes off.
+     - high
+     - bank_ctrl drives the count bus from a register of Gray bits clocked
+       on the falling edge, so each line changes once a count and a latch
+       that closes while it moves reads one of two neighbouring counts. The
+       model's comparator answers after a delay that grows with
+       ln(1/overdrive), fitted at each corner. The standalone column keeps
+       its synchronised capture.
+     - logic bench (answers swept across the falling edge at 63/64, 127/128
+       and 255, near and far capture); flow rows with the bus timed to the
+       farthest capture latch; planted fault bus_rising_edge
+     - yes
+   * - R6.2
+     - A PMOS I_REP unit at 10 nA moves 2% per mV of source drop, and a rail
+       fed from one end drops several mV at the far column. The undecided
+       comparators draw about 2 mA while the clock is high, and a
+       hold-to-ramp ground difference reaches the comparator input.
+     - high
+     - Each column keeps its own bias cell, fed at IREF by a 1 uA copy from
+       the bank's reference (bias_ref), so I_REP and the sinks are made
+       against the column's own rails and only a current crosses the bank.
+       C0, C_hold, C_ramp and the follower sinks return to a quiet analog
+       ground. The column bench runs at the far end of the rails.
+     - ramp-line bench (far against near column current, phase edges);
+       column bench; crosstalk bench
+     - yes
+   * - R6.3
+     - The bus carries eight bits of a nine-bit count, and a column that
+       crosses late or never would wrap to a low code.
+     - medium
+     - The bus holds Gray(255) from count 255 until the code is copied.
+     - logic bench cases: a crossing at 0, at 255 and none, near and far
+     - yes
+   * - R6.4
+     - Two transistor columns in the bank bench, and a shared-part power run
+       with the count's 1,672 transistors, would double the longest CI run.
+     - medium
+     - One column on transistors carries the locked column rows. The
+       crosstalk deck is two conversions. The power bench runs a column
+       slice with only its capture as kit transistors, and takes the shared
+       logic's power from OpenSTA on the routed bank_ctrl.
+     - CI wall time and the longest run in the README
+     - yes
+   * - R6.5
+     - The model's codes sat 10, 17 and 6 below the transistors' at tt, ss
+       and ff, and the cause was not known.
+     - medium
+     - Found in the sense bench, not the model: it started with N0
+       discharged, its first precharge kicked VRST by 17 mV, and the release
+       froze FG 3 mV above the settled VRST, so the pixel ran 6% above its
+       reset current (Design failures). The bench now starts precharged.
+       The model also takes the pixel current's fall with N0 from a block
+       run. Its steps are judged within 2 codes and its codes within 3.
+     - model bench rows model_sensitivity, model_steps and model_codes
+     - yes
