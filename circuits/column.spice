@@ -9,6 +9,9 @@ Xintegrator COL N1 VCAS PRE_B SMP_B HRST_B VDD VSS integrator
 * signal and ramp paths, identical followers
 Xsignal N1 VS VBN VDD VSS follower
 Xramp VRAMP RRST_B RAMP_EN VBN VDD VSS ramp_gen
+* stands in for the bank's ramp line and its 63 other followers (about 1.05 pF), so the
+* standalone ramp falls at the bank's rate; alone, its step was 15% larger and ff read 14 codes
+XCline VRAMP VSS cap_cmim w=26u l=26u
 Xramp_follower VRAMP VR VBN VDD VSS follower
 Xcomparator VS VR CMP_CLK CMP VDD VSS comparator
 
