@@ -577,3 +577,41 @@ Model codes 10 to 17 below the sense bench's
     and 3 ns around its calibration step, because a 35 ns window took in
     FG's settling after the release and left the coupling at 0.303 to 0.310
     instead of 0.308.
+
+Bank reference outputs 17% high
+    bias_ref's plain 8u/8u NMOS copy of the reference diode sat with its
+    drain 0.45 V above the diode's, and DIBL put the 64 column currents 17%
+    above IREF at tt. A 16u/0.5u self-cascode top still left 7%. Four 8u/1u
+    tops in parallel leave 2 to 5%, common to every column and to the
+    ramp's copy, so it cancels in the codes.
+
+Bank ramp bowed by 2.6 LSB
+    The 28 sink units' drains fell with VRAMP and coupled into VBN through
+    their overlap, pulling it 5.6 mV over a ramp. A cascode under the
+    steering pair now holds the sinks' drain still, and the bow is 0.12 LSB.
+    Its first bias diode (0.5u/20u) left the sinks' drain at 0.12 V at ss;
+    0.3u/40u puts it at 0.23 V.
+
+Follower loads on the ramp line cut one column's I_REP by 3%
+    In the ramp-line bench the 63 other followers took their sink bias from
+    the near column's VBN, and the gate current of 63 8u/10u sinks pulled
+    that column's 8u/8u diode down. The line's loads now have a diode of
+    their own, as the other columns' bias cells would give them.
+
+Bank drivers too slow at ss
+    One sg13g2_buf_16 gave 0.24 ns at the far end of PRE_B and HRST_B and
+    0.31 ns on the comparator clock line at ss, against 0.2 ns. Those lines
+    now have two and three buffers in parallel, and each bus line has two
+    with an input buffer of its own (a shared weak input had slowed the
+    bus to 0.27 ns).
+
+First drawing of the bank reference
+    LVS failed because the PMOS gate line was not tied to IREF, and DRC
+    found NBL.b at a notch where the wide lower devices stood out past the
+    n-well. Both were fixed in the layout script.
+
+Standalone column too fast with the bank's ramp
+    With only its own follower on the bank's ramp, the standalone column's
+    step was 2.31 mV a code against 2.01 at tt, and ff read 14 codes between
+    pH steps. A 1 pF MIM on VRAMP in the standalone top stands in for the
+    bank's line and its 63 other followers.
