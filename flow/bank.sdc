@@ -12,14 +12,15 @@ create_clock -name fgrst_req -period 1600.0 [get_ports fgrst_req]
 # the cmp ports carry a clock of their own, in step with clk. An answer comes
 # 0.3 ns after the clk edge at the earliest, which is less than the block's
 # own latency from clk to a column's cmp_clk plus the comparator's fastest
-# decision, and 3.0 ns at the latest (a 1 mV decision at ss behind the clock
-# tree). The bus must have settled at every capture latch before the earliest
-# answer to the next count.
+# decision, and 4.5 ns at the latest (the column's clock 2.5 ns after clk, as
+# its output delay below allows, and a 1 mV decision at ss, 2.03 ns). The
+# bus must have settled at every capture latch before the earliest answer to
+# the next count.
 set columns [get_ports -quiet {cmp[*]}]
 if {[llength $columns]} {
   create_clock -name cmp -period $period -waveform [list 0.0 [expr {$period / 2}]] $columns
   set_clock_latency -source -early 0.3 [get_clocks cmp]
-  set_clock_latency -source -late 3.0 [get_clocks cmp]
+  set_clock_latency -source -late 4.5 [get_clocks cmp]
   set comparator_clock cmp
 } else {
   set comparator_clock {}
@@ -31,9 +32,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
-# Phase, code and comparator clock outputs, against the next clk edge
+# Phase and code outputs, against the next clk edge
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# A comparator clock must reach its column within half a period of the clk
+# edge, so that a 1 mV decision at ss still lands before the next edge, when
+# the column's clock gate closes.
+set_output_delay -clock clk -max [expr {$period / 2}] [get_ports {cmp_clk cmp_clk[*]}]
 
 # A gate latch moves only while its clock is low, when the AND after it holds
 # the comparator clock low. Its gating check at the AND stands for this path.
@@ -79,6 +85,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     -combinational [clock_gate {*hrst_b$*/CLK}]
   create_generated_clock -name high -source $source -master_clock ripple2 \
     -combinational [clock_gate {*high*0*$*/CLK}]
+
+  # clear acts on the bus register only at the falling edges of cycles 313 to
+  # 319, a cycle or more after it changes (bank_ctrl, count bus)
+  set_multicycle_path -setup -end 2 -from [get_cells {*clear$*}] -to [get_cells {*bus*$*}]
+  set_multicycle_path -hold -end 1 -from [get_cells {*clear$*}] -to [get_cells {*bus*$*}]
 
   # hrst_b is low in cycles 264 to 271, phase clock edges 67 to 69 of 80
   set hrst_source [clock_gate {*hrst_b$*/CLK}]

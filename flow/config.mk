@@ -37,9 +37,11 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # The fanout limit of 8 binds the clock tree too (clusters of 8, root
 # buffers 100 um apart). No latency balancing: its delay buffers would hold
-# back the count to match the latency behind the comparator clock gate.
+# back the count to match the latency behind the comparator clock gate. No
+# non-default rules on the tree, because repair_timing after it stopped on
+# them with ODB-0445 once the bank's tree was built.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -no_insertion_delay
+  -distance_between_buffers 100 -no_insertion_delay -apply_ndr none
 
 # Divided clocks are created after the tree, then timing is repaired
 export SKIP_CTS_REPAIR_TIMING = 1

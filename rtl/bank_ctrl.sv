@@ -234,9 +234,18 @@ module bank_ctrl (
     gray_next = binary ^ (binary >> 1);
   endfunction
 
+  // clear changes about 2 ns after edges 312 and 0, too near the falling
+  // edge, so it acts only at the falling edges of cycles 313 to 319, where
+  // count bits 0 to 2 are not all 0 and clear has been stable for a cycle.
+  // At the falling edge of cycle 312 the bus holds Gray(255) either way, and
+  // at that of cycle 0 it counts on from Gray(0).
+  logic bus_clear;
+
+  assign bus_clear = clear & (count[2:0] != 3'd0);
+
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)                bus <= `CTRL_DELAY 8'd0;
-    else if (clear)            bus <= `CTRL_DELAY 8'd0;
+    else if (bus_clear)        bus <= `CTRL_DELAY 8'd0;
     else if (bus != BUS_LAST)  bus <= `CTRL_DELAY gray_next(bus);
 
 endmodule
