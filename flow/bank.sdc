@@ -33,13 +33,26 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
 # Phase and code outputs, against the next clk edge
-set_output_delay -clock clk -max 1.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+set comparator_clocks {}
+set data_outputs {}
+foreach port [all_outputs] {
+  if {[string match cmp_clk* [get_full_name $port]]} {
+    lappend comparator_clocks $port
+  } else {
+    lappend data_outputs $port
+  }
+}
+set_output_delay -clock clk -max 1.0 $data_outputs
+set_output_delay -clock clk -min 0.0 $data_outputs
 
 # A comparator clock must reach its column within half a period of the clk
 # edge, so that a 1 mV decision at ss still lands before the next edge, when
-# the column's clock gate closes.
-set_output_delay -clock clk -max [expr {$period / 2}] [get_ports {cmp_clk cmp_clk[*]}]
+# the column's clock gate closes. Each edge of the pulse is held to the clk
+# edge that makes it.
+set_output_delay -clock clk -rise -max [expr {$period / 2}] $comparator_clocks
+set_output_delay -clock clk -rise -min 0.0 $comparator_clocks
+set_output_delay -clock clk -clock_fall -fall -max [expr {$period / 2}] -add_delay $comparator_clocks
+set_output_delay -clock clk -clock_fall -fall -min 0.0 -add_delay $comparator_clocks
 
 # A gate latch moves only while its clock is low, when the AND after it holds
 # the comparator clock low. Its gating check at the AND stands for this path.
@@ -95,6 +108,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set hrst_source [clock_gate {*hrst_b$*/CLK}]
   create_generated_clock -name blank -source $hrst_source -master_clock phase \
     -edges {67 69 147} [clock_gate {*blank_first$*/CLK}]
+
+  # The blanking flops take rst, which changes only at cycle 96, far from the
+  # hrst_b edges of cycles 264 and 272 that clock them, so the phase clock's
+  # own edges at those cycles launch nothing into them.
+  set_false_path -hold -from [get_clocks phase] -to [get_clocks blank]
   set code_clocks {}
   if {[llength $comparator_clock]} {
     # copy is high in cycles 256 to 263, phase clock edges 65 to 67 of 80
@@ -128,7 +146,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
     # A comparator is clocked through its column's gate latch and answers
     # only after that latch has closed, so its answer never races the latch.
+    # It returns low only at the clearing edge of cycle 304, while ramp_en is
+    # low and holds the gate open, so that edge reaches no gate.
     set_false_path -hold -from [get_clocks cmp] -to [get_cells {*column_gate$*}]
+    set_false_path -fall_from [get_clocks cmp] -to [get_cells {*column_gate$*}]
   }
 
   set_clock_groups -name request -asynchronous -group fgrst_req \
