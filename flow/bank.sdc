@@ -16,7 +16,12 @@ create_clock -name fgrst_req -period 1600.0 [get_ports fgrst_req]
 # its output delay below allows, and a 1 mV decision at ss, 2.03 ns). The
 # bus must have settled at every capture latch before the earliest answer to
 # the next count.
-set columns [get_ports -quiet {cmp[*]}]
+set columns {}
+foreach port [all_inputs] {
+  if {[regexp {^cmp\[[0-9]+\]$} [get_full_name $port]]} {
+    lappend columns $port
+  }
+}
 if {[llength $columns]} {
   create_clock -name cmp -period $period -waveform [list 0.0 [expr {$period / 2}]] $columns
   set_clock_latency -source -early 0.3 [get_clocks cmp]
@@ -26,13 +31,7 @@ if {[llength $columns]} {
   set comparator_clock {}
 }
 
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
-set_load 0.01 [all_outputs]
-
-# Phase and code outputs, against the next clk edge
+# Outputs, comparator clocks apart
 set comparator_clocks {}
 set data_outputs {}
 foreach port [all_outputs] {
@@ -45,6 +44,12 @@ foreach port [all_outputs] {
 set_output_delay -clock clk -max 1.0 $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
 
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
+set_load 0.01 [all_outputs]
+
 # A comparator clock must reach its column within half a period of the clk
 # edge, so that a 1 mV decision at ss still lands before the next edge, when
 # the column's clock gate closes. Each edge of the pulse is held to the clk
@@ -56,8 +61,7 @@ set_output_delay -clock clk -clock_fall -fall -min 0.0 -add_delay $comparator_cl
 
 # A gate latch moves only while its clock is low, when the AND after it holds
 # the comparator clock low. Its gating check at the AND stands for this path.
-set_false_path -from [get_cells -quiet {*cmp_gate$* *column_gate$*}] \
-  -to [get_ports -quiet {cmp_clk cmp_clk[*]}]
+set_false_path -from [get_cells -quiet {*cmp_gate$* *column_gate$*}] -to $comparator_clocks
 
 # rst_n is asynchronous to clk, so it keeps a bound of one period and no hold
 # check.
