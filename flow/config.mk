@@ -12,6 +12,8 @@ ifeq ($(FLOW_DESIGN),bank)
 export VERILOG_FILES = $(RTL_DIR)/bank_ctrl.sv $(RTL_DIR)/column_capture.sv $(RTL_DIR)/bank.sv
 else
 export VERILOG_FILES = $(RTL_DIR)/bank_ctrl.sv
+# routed for its power only, without timing repair (flow/post_cts.tcl)
+export SKIP_INCREMENTAL_REPAIR = 1
 endif
 export SDC_FILE           = $(FLOW_DIR)/bank.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -13,7 +13,7 @@ import run as flow  # noqa: E402
 
 ROOT = flow.ROOT
 TYPICAL_LIB = "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-RTL = ["rtl/bank_ctrl.sv", "rtl/column_capture.sv", "rtl/bank.sv"]
+RTL = ["rtl/column_capture.sv", "rtl/bank.sv"]
 VCD_SCOPE = "bank_bench/dut/control"
 TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", re.M)
 
@@ -38,17 +38,21 @@ def total_power_uw(text):
     return total * 1e6
 
 
-def activity(folder):
-    """VCD of bank_ctrl over one conversion of the logic bench's bank."""
-    sources = ["model/column_model.sv", *RTL, "tests/logic/bank_bench.sv"]
-    compile_log = folder / "bank_bench_compile.log"
+def activity(folder, netlist):
+    """VCD of the routed bank_ctrl over one conversion of the logic bench's bank.
+
+    The bench runs with the routed netlist in place of bank_ctrl's RTL, so that every net of the
+    netlist has its own activity; from the RTL only the ports and a few registers matched."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    sources = [ROOT / "model/column_model.sv", netlist, cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v",
+               *(ROOT / source for source in RTL)]
     vcd = folder / "bank_ctrl.vcd"
     commands = [
         ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "tests/logic"), "-s", "bank_bench",
-         "-o", str(folder / "bank_bench.vvp"), *(str(ROOT / source) for source in sources)],
+         "-o", str(folder / "bank_bench.vvp"), *(str(source) for source in sources)],
         ["vvp", "-n", str(folder / "bank_bench.vvp"), f"+power_vcd={vcd}"],
     ]
-    for command, log in zip(commands, [compile_log, folder / "bank_bench_vcd.log"]):
+    for command, log in zip(commands, [folder / "bank_bench_compile.log", folder / "bank_bench_vcd.log"]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
         log.write_text(done.stdout + done.stderr)
         if done.returncode:
@@ -56,6 +60,18 @@ def activity(folder):
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise PowerError(f"no activity in {vcd}")
     return vcd
+
+
+def annotated_share(text):
+    """Share of the netlist's pins that the VCD annotated, from report_activity_annotation."""
+    vcd = re.search(r"^vcd\s+(\d+)\s*$", text, re.M)
+    unannotated = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if not vcd or not unannotated:
+        raise PowerError("no activity annotation in the power report")
+    total = int(vcd.group(1)) + int(unannotated.group(1))
+    if total == 0:
+        raise PowerError("no pins in the activity annotation")
+    return int(vcd.group(1)) / total
 
 
 def shared_logic_power_uw(folder):
@@ -66,7 +82,7 @@ def shared_logic_power_uw(folder):
         results, _ = flow.run_flow("bank_ctrl", folder)
     except flow.FlowError as error:
         raise PowerError(str(error))
-    vcd = activity(folder)
+    vcd = activity(folder, results / "6_final.v")
     env = dict(
         os.environ,
         TYPICAL_LIB=str(flow_home / TYPICAL_LIB),
@@ -83,6 +99,8 @@ def shared_logic_power_uw(folder):
     text = log.read_text()
     if done.returncode or re.search(r"^\[ERROR|^Error", text, re.M):
         raise PowerError(f"OpenSTA's power run failed, see {log}")
+    if annotated_share(text) < 1.0:
+        raise PowerError(f"pins without activity from the bench, see {log}")
     return total_power_uw(text)
 
 
