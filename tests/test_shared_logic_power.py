@@ -40,3 +40,25 @@ def test_total_is_not_a_group_row():
 def test_missing_or_garbled_report_fails(text):
     with pytest.raises(power.PowerError):
         power.total_power_uw(text)
+
+
+ANNOTATION = """Annotated 690 pin activities.
+vcd           640
+unannotated    50
+"""
+
+
+def test_annotated_share_is_read():
+    assert power.annotated_share(ANNOTATION) == pytest.approx(640 / 690)
+    assert power.annotated_share(ANNOTATION.replace("640", "690").replace("50", "0")) == 1.0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ANNOTATION.replace("unannotated    50", "unannotated"),
+    ANNOTATION.replace("vcd           640", "vcd           6x0"),
+    "vcd 0\nunannotated 0\n",
+])
+def test_missing_or_garbled_annotation_fails(text):
+    with pytest.raises(power.PowerError):
+        power.annotated_share(text)
