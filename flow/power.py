@@ -45,7 +45,7 @@ def activity(folder, netlist):
     netlist has its own activity; from the RTL only the ports and a few registers matched."""
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     sources = [ROOT / "model/column_model.sv", netlist, cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v",
-               *(ROOT / source for source in RTL)]
+               *(ROOT / source for source in RTL), ROOT / "tests/logic/bank_bench.sv"]
     vcd = folder / "bank_ctrl.vcd"
     commands = [
         ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-I", str(ROOT / "tests/logic"), "-s", "bank_bench",
