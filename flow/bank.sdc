@@ -137,7 +137,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     # latches move.
     set_false_path -from [get_clocks cmp] -to [get_clocks code]
 
-    # arm opens the capture latches in slot 39 and closes them at the copy,
+    # arm opens the capture latches in slot 39 and closes them at cycle 264,
     # both while the bus holds still, so its gating of the comparator answer
     # is not a timing check.
     set_false_path -from [get_clocks phase] -to [get_clocks cmp]
