@@ -615,3 +615,38 @@ Standalone column too fast with the bank's ramp
     step was 2.31 mV a code against 2.01 at tt, and ff read 14 codes between
     pH steps. A 1 pF MIM on VRAMP in the standalone top stands in for the
     bank's line and its 63 other followers.
+
+Flow built the capture latches' resets from gates
+    With 64 captures of sixteen latches each, ORFS mapped each latch with
+    an asynchronous reset to a plain latch and gates, 2,812 cells in all.
+    The capture instantiates the kit's reset latch (sg13g2_dlhrq_1) in
+    synthesis. The detailed router then stalled on 12 Metal3 spacing
+    faults with 650 pins two tracks apart; the bank's pins are placed four
+    tracks apart.
+
+Bank code outputs 3 ns late
+    Copying the capture latches to the code latches at cycle 264 left the
+    code outputs about 3 ns over their window, through the buffer tree to
+    512 latches and the Gray-to-binary gates. The copy moved to slot 32
+    (cycles 256 to 263), once the bus has stopped at Gray(255), and the
+    outputs are allowed until edge 265. CODE now changes at cycle 256.
+
+Half-cycle clear of the bus register
+    Clearing the Gray register from the phase registers was a half-cycle
+    path that missed setup by 0.6 ns. The clear now acts only when count
+    bits 0 to 2 are not all zero, one cycle after clear changes, with a
+    multicycle in the SDC.
+
+Hold fix on count bit 5 broke the comparator clock gate
+    A hold check from the phase clock into the blanking flops, which no
+    sequence of the design exercises, made the flow add delay cells on count
+    bit 5, and the comparator clock gate then missed setup by 0.73 ns. The
+    check is a false path, with its reason in the SDC. The falling edge of
+    each comparator clock output had also been checked against the next
+    rising edge; each edge now has its own output delay.
+
+Shared logic power read as almost nothing
+    OpenSTA matched only 33 of 690 pins of the routed bank_ctrl to a VCD
+    from the RTL, so its power report came out near zero. The power script
+    runs the logic bench on the routed netlist with the kit's cell models
+    instead, and fails unless every pin is annotated.
