@@ -1,6 +1,6 @@
-Beakion whole column: trapped charge, FG reset request, then conversions at pH 6.75, 7.0 and 7.25
-.include circuits/column.spice
-.include benches/column_ctrl_cosim.inc
+Beakion bank column: trapped charge, FG reset request, then conversions at pH 6.75, 7.0 and 7.25 at the far column
+.include circuits/bank_column.spice
+.include benches/bank_cosim.inc
 .include benches/electrolyte.inc
 .include benches/drivers.inc
 
@@ -12,31 +12,41 @@ Beakion whole column: trapped charge, FG reset request, then conversions at pH 6
 .param t_trap={t0 + frame + 480n - 1u}
 .param t_cal=10.95u
 
-* The co-simulated logic can run only one analysis, so the passivation cannot be measured first
-* as in the sense bench. It is built as 0.445 of the FG capacitance instead: a MIM share that
-* follows the MIM corner of the pixel's 40 fF, and 5.83 fF for the ISFET gate, which is
-* 13.1 +- 0.6 fF over the corners once the MIM's share is taken from the C_FG that the sense
-* bench measured. The coupling is measured at the end.
-.param cpass=5.83f mim_side=3.47u qtrap={0.2 * 77.6f}
+* passivation for a coupling of 0.308
+* One transient only, so the passivation cannot be measured first as in the sense bench. It is
+* built as a MIM share that follows the MIM corner plus a fixed part, both fitted to the C_FG that
+* the sense bench's final coupling step gives at each corner (58.4, 62.2 and 54.0 fF at tt, ss
+* and ff, from sense's 0.310, 0.313 and 0.307 with its passivation of 26.3, 28.4 and 24.0 fF).
+* C_pass = 0.308 / 0.692 C_FG then needs 26.0, 27.7 and 24.0 fF: a 3.48u MIM (18.8 fF at tt)
+* and 7.25 fF give 26.0, 27.8 and 24.2 fF, a coupling of 0.308 to 0.309.
+.param cpass=7.25f mim_side=3.48u qtrap={0.2 * 77.6f}
 
+* bank supply at the near end
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
-Xcolumn vdd 0 clk rst_n iref sel fgrst plate code0 code1 code2 code3 code4 code5 code6 code7 valid column
+
+* far column
+Xcolumn vdda_far vssa_far vddc_far vssc_far iref_column sel plate vramp_far pre_far smp_far hrst_far rst_far
++ cmp_clk_column cmp bank_column
 Xelectrolyte plate ph cal electrolyte cpass={cpass} mim_side={mim_side} qtrap={qtrap} ttrap={t_trap}
 Vph ph 0 PWL(0 7.0 {t0 + 3 * frame} 7.0 {t0 + 3 * frame + 10n} 6.75 {t0 + 4 * frame} 6.75
 + {t0 + 4 * frame + 10n} 7.0 {t0 + 5 * frame} 7.0 {t0 + 5 * frame + 10n} 7.25)
 Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
 
+* bank logic, with the far column's clock gate and capture
+Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_logic ramp_en_logic rst_logic
++ code7 code6 code5 code4 code3 code2 code1 code0 valid vdd 0 bank_logic
+
+* shared part
+.include benches/bank_shared.inc
+
 .control
 set num_threads=1
 set wr_singlescale
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubled the run time here;
-* 7 is its usual value for the analog part. One ss run stopped with "timestep too small" near
-* cycle 255 of a conversion; with reltol=1e-4 the same run went through. With all six cells
-* extracted the ss and ff runs stopped the same way in frame 5 (cycles 194 and 183), in the
-* comparator's regeneration about 7 mV before the crossing, with 10 Newton iterations a time point
-* and with the 50 allowed here alike. The step is held to 0.5 ns, a tenth of the clock period: so
-* the three corners went through (the trapezoidal rule instead passed ss and ff but stopped at tt).
+* 7 is its usual value for the analog part. The step is held to 0.5 ns, a tenth of the clock
+* period, because the comparator's regeneration stopped the standalone column's ss and ff runs
+* with "timestep too small" without it.
 option method=gear xtrtol=7 reltol=1e-4 itl4=50
 * FG floats once MN2 is off: the default gmin of 1e-12 S would put a few tenths of a pA on it,
 * more than ten times the net FG current that the hold bench measures, so gmin sits far below.
@@ -52,6 +62,7 @@ meas tran fg_cal0 find v(plate) at=10.945u
 meas tran fg_cal1 find v(plate) at=10.99u
 let coupling = (fg_cal1 - fg_cal0) / 0.01
 echo "coupling = $&coupling"
+rusage time
 wrdata column_bits.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc
 .end
