@@ -80,6 +80,14 @@ cross-%:
 	signoff sim crossings/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; tail -2 build/crossings/$*.log; exit $$status
 
+# Outside CI: the standalone column (N = 1, its own count and sequencer) with its synthesised logic
+# as kit transistors, one conversion at typical; its power is recorded beside the bank's
+.PHONY: standalone-power
+standalone-power: synth layout
+	mkdir -p build
+	signoff sim crossings/standalone.toml power_standalone --corner $(TYPICAL) --out build/standalone_power \
+	  > build/standalone_power.log 2>&1; status=$$?; cat build/standalone_power.log; exit $$status
+
 # The code window's yield over 300 mismatch samples of the sense bench at typical; outside CI,
 # results in Code window and its yield
 window-yield: layout

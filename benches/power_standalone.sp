@@ -1,4 +1,4 @@
-Beakion column power: one conversion after a known reset, with the synthesised logic as kit transistors
+Beakion standalone column power: one conversion after a known reset, with the synthesised logic as kit transistors
 .include circuits/column.spice
 .include build/synth/column_ctrl.spice
 .include benches/electrolyte.inc
