@@ -1,28 +1,44 @@
-* shared part of the bank from today's cells, until the bank's own are in
-Icolumn vdd iref_column 1u
-Xbias_ramp iref vbn_ramp vcas_ramp vdd 0 bias
-Rbias_ramp_load vcas_ramp 0 10meg
+* Shared part of the bank for the far-column benches: reference, ramp, phase drivers, lines, rails
+* The bank's supply pins are at the near end (vdd, 0). The other 63 columns' bias cells hang on
+* their 63 reference outputs, joined, as one bias cell with m = 63.
+
+* reference and the other columns' bias cells
+Xbias_ref iref vbn_ramp iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others
++ iref_column vdd 0 bias_ref
+Xothers_bias iout_others vbn_others vcas_others vdda_far vssa_far bias m=63
+* the other columns' replicas as a resistor, about 0.4 V at 63 x 30 nA
+Rothers_replicas vcas_others vssa_far 210k
+
+* ramp, on the bank's quiet ground
 Xramp vramp_near rrst_b ramp_en vbn_ramp vdd 0 ramp_gen
 
-Xdrive_pre pre_near pre_logic vdd 0 sg13g2_buf_4
-Xdrive_smp smp_near smp_logic vdd 0 sg13g2_buf_4
-Xdrive_hrst hrst_near hrst_logic vdd 0 sg13g2_buf_4
-Xdrive_rst rst_near rst_logic vdd 0 sg13g2_buf_4
-Xdrive_rrst rrst_b rrst_logic vdd 0 sg13g2_buf_1
-Xdrive_ramp_en ramp_en ramp_en_logic vdd 0 sg13g2_buf_1
+* drivers; the count bus and comparator clock lines are loaded but idle here, because the
+* co-simulated logic drives the capture and the clock gate itself
+Xdrivers pre_logic smp_logic hrst_logic rst_logic 0 rrst_logic ramp_en_logic 0 0 0 0 0 0 0 0
++ pre_near smp_near hrst_near rst_near clock_near rrst_b ramp_en
++ bus_near0 bus_near1 bus_near2 bus_near3 bus_near4 bus_near5 bus_near6 bus_near7 vdd 0 bank_drivers
 
-* lines as wire estimates with 63 columns' gate loads (plain R and C)
-Rline_ramp vramp_near vramp_far 100
-Cline_ramp vramp_near 0 1p
-Rline_pre pre_near pre_far 200
-Cline_pre pre_near 0 0.3p
-Rline_smp smp_near smp_far 200
-Cline_smp smp_near 0 0.2p
-Rline_hrst hrst_near hrst_far 200
-Cline_hrst hrst_near 0 0.3p
-Rline_rst rst_near rst_far 200
-Cline_rst rst_near 0 0.2p
-Rvdda vdd vdda_far 1
-Rvssa vssa_far 0 1
-Rvddc vdd vddc_far 1
-Rvssc vssc_far 0 1
+* lines to the far column
+Xpre_line pre_near pre_far 0 pre_line
+Xsmp_line smp_near smp_far 0 smp_line
+Xhrst_line hrst_near hrst_far 0 hrst_line
+Xrst_line rst_near rst_far 0 rst_line
+Xclock_line clock_near clock_far 0 clock_line
+Xbus_line0 bus_near0 bus_far0 0 bus_line
+Xbus_line1 bus_near1 bus_far1 0 bus_line
+Xbus_line2 bus_near2 bus_far2 0 bus_line
+Xbus_line3 bus_near3 bus_far3 0 bus_line
+Xbus_line4 bus_near4 bus_far4 0 bus_line
+Xbus_line5 bus_near5 bus_far5 0 bus_line
+Xbus_line6 bus_near6 bus_far6 0 bus_line
+Xbus_line7 bus_near7 bus_far7 0 bus_line
+
+* rails, each from the bank's pins to the far column
+Xvdda_rail vdd vdda_far vdd_rail
+Xvssa_rail 0 vssa_far agnd_rail
+Xvddc_rail vdd vddc_far vdd_rail
+Xvssc_rail 0 vssc_far vss_rail
+
+* Starting guess for the other columns' lumped bias cell. Without it the transient's operating
+* point failed gmin and source stepping at tt, and ngspice went on with a transient one.
+.nodeset v(vbn_others)=0.23 v(iout_others)=0.23 v(vcas_others)=0.4

@@ -1,5 +1,8 @@
 Beakion bank column: trapped charge, FG reset request, then conversions at pH 6.75, 7.0 and 7.25 at the far column
 .include circuits/bank_column.spice
+.include circuits/bias_ref.spice
+.include circuits/bank_drivers.spice
+.include benches/bank_lines.inc
 .include benches/bank_cosim.inc
 .include benches/electrolyte.inc
 .include benches/drivers.inc
@@ -37,8 +40,9 @@ Vcal cal 0 PWL(0 0 {t_cal} 0 {t_cal + 1n} 10m)
 Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_logic ramp_en_logic rst_logic
 + code7 code6 code5 code4 code3 code2 code1 code0 valid vdd 0 bank_logic
 
-* shared part
+* shared part, and the ramp line with the other 63 columns' ramp followers
 .include benches/bank_shared.inc
+Xramp_line vramp_near vramp_far vbn_others vdd 0 ramp_line
 
 .control
 set num_threads=1

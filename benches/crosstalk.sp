@@ -1,5 +1,8 @@
 Beakion bank crosstalk: far column B at pH 7.0 while the other columns cross at pH 7.25, then at 6.75
 .include circuits/bank_column.spice
+.include circuits/bias_ref.spice
+.include circuits/bank_drivers.spice
+.include benches/bank_lines.inc
 .include benches/bank_cosim.inc
 .include benches/electrolyte.inc
 .include benches/drivers.inc
@@ -31,16 +34,26 @@ Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_lo
 * shared part
 .include benches/bank_shared.inc
 
-* the other 62 columns, one follower pair and comparator with m = 62
-* Their N1 is a bench level behind 20k and the 62 hold capacitors; it moves from the pH 7.25
-* level to the pH 6.75 level at cycle 280 of frame 1, after their first crossing.
+* ramp line, the wire estimate of the bank's ramp_line without its load followers, because the
+* other columns' ramp followers are in this deck; they sit at the far end beside B
+Rramp_line0 vramp_near vramp_line1 28.15
+Rramp_line1 vramp_line1 vramp_line2 28.15
+Rramp_line2 vramp_line2 vramp_line3 28.15
+Rramp_line3 vramp_line3 vramp_far 28.15
+Cramp_line0 vramp_near 0 22.86f
+Cramp_line1 vramp_line1 0 45.73f
+Cramp_line2 vramp_line2 0 45.73f
+Cramp_line3 vramp_line3 0 45.73f
+Cramp_line4 vramp_far 0 21.86f
+
+* the other 62 columns, one follower pair and comparator with m = 62, with their sinks on the
+* bias of the shared part's other columns. Their N1 is a bench level behind 20k and the 62 hold
+* capacitors, which moves from the pH 7.25 level to the pH 6.75 level at cycle 280 of frame 1,
+* after their first crossing.
 Vothers_level others_level 0 PWL(0 {n1_725} {t0 + frame + 280 * cycle} {n1_725}
 + {t0 + frame + 280 * cycle + 1n} {n1_675})
 Rothers_source others_level n1_others 20k
 XCothers_hold n1_others vssa_far cap_cmim w=4.6u l=4.6u m=62
-Xothers_bias iref_others vbn_others vcas_others vdda_far vssa_far bias m=62
-* the replicas' I_REP as a resistor, about 0.4 V at 62 x 30 nA
-Rothers_replica vcas_others vssa_far 215k
 Xothers_signal n1_others vs_others vbn_others vdda_far vssa_far follower m=62
 Xothers_ramp vramp_far vr_others vbn_others vdda_far vssa_far follower m=62
 Cothers_wire_vs vs_others vssa_far {62 * 5f}
@@ -48,7 +61,9 @@ Cothers_wire_vr vr_others vssa_far {62 * 5f}
 Xothers_comparator vs_others vr_others clk_others cmp_others vddc_far vssc_far comparator m=62
 
 * their clock gate, open in the count window (cycles 0 to 257) until they decide, and at cycle
-* 304 for the clear
+* 304 for the clear, on a clock line of their own from a kit buffer of the bench clock, because
+* the co-simulated logic gives out only B's gated clock
+Xothers_clock_line others_clock clock_in drive 0 sg13g2_buf_16
 Vothers_window window_in 0 PWL(0 0 {t0 - 2n} 0 {t0 - 1.9n} {vdd} {t0 + 257 * cycle + 1n} {vdd}
 + {t0 + 257 * cycle + 1.1n} 0 {t0 + frame - 2n} 0 {t0 + frame - 1.9n} {vdd}
 + {t0 + frame + 257 * cycle + 1n} {vdd} {t0 + frame + 257 * cycle + 1.1n} 0
@@ -59,7 +74,7 @@ Xothers_window window window_in drive 0 sg13g2_buf_1
 Xothers_clear clear clear_in drive 0 sg13g2_buf_1
 Xothers_undecided undecided cmp_others vddc_far vssc_far sg13g2_inv_1 m=62
 Xothers_enable enable window undecided clear vddc_far vssc_far sg13g2_a21o_1 m=62
-Xothers_gate gclk_others clk enable vddc_far vssc_far sg13g2_lgcp_1 m=62
+Xothers_gate gclk_others others_clock enable vddc_far vssc_far sg13g2_lgcp_1 m=62
 Xothers_clock_buffer clk_others gclk_others vddc_far vssc_far sg13g2_buf_1 m=62
 
 .control
