@@ -118,7 +118,6 @@ def deck(header, netlist, stdcells, root=ROOT):
 .include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
-.include "{root}/circuits/bias_ref.spice"
 .include "{root}/circuits/bank_drivers.spice"
 .include "{root}/benches/bank_lines.inc"
 .include "{root}/build/synth/column_capture.spice"
