@@ -150,16 +150,14 @@ Xelectrolyte plate ph cal electrolyte cpass={{cpass}} qtrap={{qtrap}} ttrap={{t_
 Vph ph 0 7.0
 Vcal cal 0 0
 
-* reference, with the other columns' bias cells on its other 63 outputs
+* reference, with the other columns' bias cells on its other 63 outputs as their reference diodes
 Xbias_ref iref vbn_ramp {others}
 + iref_column vdd_bias 0 bias_ref
-Xothers_bias iout_others vbn_others vcas_others vdd_others 0 bias m={COLUMNS - 1}
-Rothers_replicas vcas_others 0 210k
-.nodeset v(vbn_others)=0.23 v(iout_others)=0.23 v(vcas_others)=0.4
+XMNothers iout_others iout_others 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u m={COLUMNS - 1}
 
 * ramp, and its line with the other columns' ramp followers
 Xramp vramp_near rrst_b ramp_en vbn_ramp vdd_ramp 0 ramp_gen
-Xramp_line vramp_near vramp_far vbn_others vdd_others 0 ramp_line
+Xramp_line vramp_near vramp_far iout_others vdd_others 0 ramp_line
 
 * drivers and lines
 Xdrivers pre_logic smp_logic hrst_logic rst_logic clock_logic rrst_logic ramp_en_logic {bus_logic}

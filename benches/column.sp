@@ -1,7 +1,5 @@
 Beakion bank column: trapped charge, FG reset request, then conversions at pH 6.75, 7.0 and 7.25 at the far column
 .include circuits/bank_column.spice
-.include circuits/bias_ref.spice
-.include circuits/bank_drivers.spice
 .include benches/bank_lines.inc
 .include benches/bank_cosim.inc
 .include benches/electrolyte.inc
@@ -42,7 +40,12 @@ Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_lo
 
 * shared part, and the ramp line with the other 63 columns' ramp followers
 .include benches/bank_shared.inc
-Xramp_line vramp_near vramp_far vbn_others vdd 0 ramp_line
+Xramp_line vramp_near vramp_far iout_others vdd 0 ramp_line
+
+* the other columns' static draw, lumped at the far end, which doubles its drop against a spread
+* load: 1.4 mA through the comparator rails and 0.2 mA into the quiet ground
+Iothers_draw vddc_far vssc_far 1.4m
+Iothers_quiet vdd vssa_far 0.2m
 
 .control
 set num_threads=1

@@ -1,7 +1,5 @@
 Beakion bank crosstalk: far column B at pH 7.0 while the other columns cross at pH 7.25, then at 6.75
 .include circuits/bank_column.spice
-.include circuits/bias_ref.spice
-.include circuits/bank_drivers.spice
 .include benches/bank_lines.inc
 .include benches/bank_cosim.inc
 .include benches/electrolyte.inc
@@ -54,8 +52,8 @@ Vothers_level others_level 0 PWL(0 {n1_725} {t0 + frame + 280 * cycle} {n1_725}
 + {t0 + frame + 280 * cycle + 1n} {n1_675})
 Rothers_source others_level n1_others 20k
 XCothers_hold n1_others vssa_far cap_cmim w=4.6u l=4.6u m=62
-Xothers_signal n1_others vs_others vbn_others vdda_far vssa_far follower m=62
-Xothers_ramp vramp_far vr_others vbn_others vdda_far vssa_far follower m=62
+Xothers_signal n1_others vs_others iout_others vdda_far vssa_far follower m=62
+Xothers_ramp vramp_far vr_others iout_others vdda_far vssa_far follower m=62
 Cothers_wire_vs vs_others vssa_far {62 * 5f}
 Cothers_wire_vr vr_others vssa_far {62 * 5f}
 Xothers_comparator vs_others vr_others clk_others cmp_others vddc_far vssc_far comparator m=62
