@@ -194,11 +194,13 @@ Aout [d_cmp_clk d_pre_b d_smp_b d_hrst_b d_rrst_b d_ramp_en d_rst d_valid d_arm 
 .control
 set num_threads=1
 set wr_singlescale
-option method=gear xtrtol=7 reltol=1e-4 itl4=50
+* ngspice drops trtol to 1 with XSPICE devices present; 7 is its usual value. Only typical is
+* run here, so the column bench's tighter reltol and 0.5 ns step, which ss and ff needed, are left out.
+option method=gear xtrtol=7
 * FG floats once MN2 is off, so gmin sits far below the default 1e-12 S
 option gmin=1e-16
 save i(vcomparator) i(vcapture) i(vfollowers) i(vrest) i(vdrivers) i(vramp) i(vbias) v(cmp) v(valid)
-tran 1n {T0 + 2 * FRAME + 5e-9} 0 0.5n
+tran 1n {T0 + 2 * FRAME + 5e-9}
 wrdata supplies.txt i(vcomparator) i(vcapture) i(vfollowers) i(vrest) i(vdrivers) i(vramp) i(vbias)
 meas tran crossing when v(cmp)=0.6 rise=1 from={T0 + FRAME} to={T0 + 2 * FRAME}
 let crossing_cycle = (crossing - {T0 + FRAME}) / {CYCLE}
@@ -211,8 +213,8 @@ rusage time
 
 TRANSIENT_FAILURE = re.compile(r"(?im)^\s*error|failed!|singular matrix|timestep too small|transient op started")
 
-# bank_ctrl's own power, from OpenSTA on its synthesised netlist with the logic bench's activity
-LOGIC_POWER = "python3 scripts/bank_power.py"
+# bank_ctrl's own power, from OpenSTA on the routed block
+LOGIC_POWER = "python3 flow/power.py"
 
 
 def main():

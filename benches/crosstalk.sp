@@ -44,8 +44,9 @@ Cramp_line2 vramp_line2 0 45.73f
 Cramp_line3 vramp_line3 0 45.73f
 Cramp_line4 vramp_far 0 21.86f
 
-* the other 62 columns, one follower pair and comparator with m = 62, with their sinks on the
-* bias of the shared part's other columns. Their N1 is a bench level behind 20k and the 62 hold
+* the other 62 columns, one follower pair and comparator with m = 62 beside B, so their supply
+* current crosses the rails' whole length, twice the drop of a spread load. Their sinks hang on the
+* shared part's bias diode of the other columns. Their N1 is a bench level behind 20k and the 62 hold
 * capacitors, which moves from the pH 7.25 level to the pH 6.75 level at cycle 280 of frame 1,
 * after their first crossing.
 Vothers_level others_level 0 PWL(0 {n1_725} {t0 + frame + 280 * cycle} {n1_725}
