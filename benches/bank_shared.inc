@@ -1,12 +1,5 @@
-* Shared part of the bank for the far-column benches: reference, ramp, phase drivers, lines, rails
-* The bank's supply pins are at the near end (vdd, 0).
-
-* reference and the other columns' bias cells
-Xbias_ref iref vbn_ramp iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others iout_others
-+ iref_column vdd 0 bias_ref
-* the other columns' bias cells as their input, one 8u/8u reference diode each, joined; its gate
-* also biases the other columns' followers on the ramp line
-XMNothers iout_others iout_others vssa_far vssa_far sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u m=63
+* Shared part of the bank for the far-column benches: ramp, phase drivers, lines, rails
+* The bank's supply pins are at the near end (vdd, 0). The ramp's bias comes in on vbn_ramp.
 
 * ramp, on the bank's quiet ground
 Xramp vramp_near rrst_b ramp_en vbn_ramp vdd 0 ramp_gen

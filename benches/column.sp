@@ -39,6 +39,7 @@ Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_lo
 + code7 code6 code5 code4 code3 code2 code1 code0 valid vdd 0 bank_logic
 
 * shared part, and the ramp line with the other 63 columns' ramp followers
+.include benches/bank_reference.inc
 .include benches/bank_shared.inc
 Xramp_line vramp_near vramp_far iout_others vdd 0 ramp_line
 

@@ -16,7 +16,6 @@ Beakion bank crosstalk: far column B at pH 7.0 while the other columns cross at 
 
 * bank supply at the near end
 Vdd vdd 0 {vdd}
-Iref vdd iref 1u
 
 * column B at the far end
 XcolumnB vdda_far vssa_far vddc_far vssc_far iref_column sel plate vramp_far pre_far smp_far hrst_far rst_far
@@ -31,6 +30,16 @@ Xlogic clk rst_n cmp fgrst cmp_clk_column pre_logic smp_logic hrst_logic rrst_lo
 
 * shared part
 .include benches/bank_shared.inc
+
+* bias currents as bench currents
+* The reference's outputs hold their current within 0.06% over 30 mV of rail drop, so B's 1 uA, the
+* ramp's bias diode and the other columns' bias diodes are fed from bench currents here. That leaves
+* the reference's 143 transistors out of this deck.
+Icolumn vdd iref_column 1u
+Iramp_bias vdd vbn_ramp 1u
+XMNramp_bias vbn_ramp vbn_ramp 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Iothers_bias vdd iout_others 62u
+XMNothers iout_others iout_others vssa_far vssa_far sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u m=62
 
 * ramp line, the wire estimate of the bank's ramp_line without its load followers, because the
 * other columns' ramp followers are in this deck; they sit at the far end beside B
