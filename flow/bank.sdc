@@ -16,7 +16,12 @@ create_clock -name fgrst_req -period 1600.0 [get_ports fgrst_req]
 # its output delay below allows, and a 1 mV decision at ss, 2.03 ns). The
 # bus must have settled at every capture latch before the earliest answer to
 # the next count.
-set columns [get_ports -quiet {cmp[*]}]
+set columns {}
+foreach port [all_inputs] {
+  if {[regexp {^cmp\[[0-9]+\]$} [get_full_name $port]]} {
+    lappend columns $port
+  }
+}
 if {[llength $columns]} {
   create_clock -name cmp -period $period -waveform [list 0.0 [expr {$period / 2}]] $columns
   set_clock_latency -source -early 0.3 [get_clocks cmp]
@@ -26,25 +31,37 @@ if {[llength $columns]} {
   set comparator_clock {}
 }
 
+# Outputs, comparator clocks apart
+set comparator_clocks {}
+set data_outputs {}
+foreach port [all_outputs] {
+  if {[string match cmp_clk* [get_full_name $port]]} {
+    lappend comparator_clocks $port
+  } else {
+    lappend data_outputs $port
+  }
+}
+set_output_delay -clock clk -max 1.0 $data_outputs
+set_output_delay -clock clk -min 0.0 $data_outputs
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
-# Phase and code outputs, against the next clk edge
-set_output_delay -clock clk -max 1.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
-
 # A comparator clock must reach its column within half a period of the clk
 # edge, so that a 1 mV decision at ss still lands before the next edge, when
-# the column's clock gate closes.
-set_output_delay -clock clk -max [expr {$period / 2}] [get_ports {cmp_clk cmp_clk[*]}]
+# the column's clock gate closes. Each edge of the pulse is held to the clk
+# edge that makes it.
+set_output_delay -clock clk -rise -max [expr {$period / 2}] $comparator_clocks
+set_output_delay -clock clk -rise -min 0.0 $comparator_clocks
+set_output_delay -clock clk -clock_fall -fall -max [expr {$period / 2}] -add_delay $comparator_clocks
+set_output_delay -clock clk -clock_fall -fall -min 0.0 -add_delay $comparator_clocks
 
 # A gate latch moves only while its clock is low, when the AND after it holds
 # the comparator clock low. Its gating check at the AND stands for this path.
-set_false_path -from [get_cells -quiet {*cmp_gate$* *column_gate$*}] \
-  -to [get_ports -quiet {cmp_clk cmp_clk[*]}]
+set_false_path -from [get_cells -quiet {*cmp_gate$* *column_gate$*}] -to $comparator_clocks
 
 # rst_n is asynchronous to clk, so it keeps a bound of one period and no hold
 # check.
@@ -95,6 +112,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set hrst_source [clock_gate {*hrst_b$*/CLK}]
   create_generated_clock -name blank -source $hrst_source -master_clock phase \
     -edges {67 69 147} [clock_gate {*blank_first$*/CLK}]
+
+  # The blanking flops take rst, which changes only at cycle 96, far from the
+  # hrst_b edges of cycles 264 and 272 that clock them, so the phase clock's
+  # own edges at those cycles launch nothing into them.
+  set_false_path -hold -from [get_clocks phase] -to [get_clocks blank]
   set code_clocks {}
   if {[llength $comparator_clock]} {
     # copy is high in cycles 256 to 263, phase clock edges 65 to 67 of 80
@@ -115,7 +137,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     # latches move.
     set_false_path -from [get_clocks cmp] -to [get_clocks code]
 
-    # arm opens the capture latches in slot 39 and closes them at the copy,
+    # arm opens the capture latches in slot 39 and closes them at cycle 264,
     # both while the bus holds still, so its gating of the comparator answer
     # is not a timing check.
     set_false_path -from [get_clocks phase] -to [get_clocks cmp]
@@ -128,7 +150,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
     # A comparator is clocked through its column's gate latch and answers
     # only after that latch has closed, so its answer never races the latch.
+    # It returns low only at the clearing edge of cycle 304, while ramp_en is
+    # low and holds the gate open, so that edge reaches no gate.
     set_false_path -hold -from [get_clocks cmp] -to [get_cells {*column_gate$*}]
+    set_false_path -fall_from [get_clocks cmp] -to [get_cells {*column_gate$*}]
   }
 
   set_clock_groups -name request -asynchronous -group fgrst_req \
