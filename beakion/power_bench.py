@@ -220,10 +220,10 @@ LOGIC_POWER = "python3 flow/power.py"
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    path = folder / "power.sp"
+    path = folder / "slice_and_shared.sp"
     path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = folder / "power.log"
+    log = folder / "slice_and_shared.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or TRANSIENT_FAILURE.search(done.stdout + done.stderr):
         raise measure.MeasureError(f"ngspice failed or took a transient operating point; see {log}")
