@@ -93,7 +93,7 @@ option method=gear xtrtol=7 reltol=1e-4 itl4=50
 * FG floats once MN2 is off: the default gmin of 1e-12 S would put a few tenths of a pA on it,
 * more than ten times the net FG current that the hold bench measures, so gmin sits far below.
 option gmin=1e-16
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(cmp_others) v(plate)
+save v(vdd) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(cmp_others) v(plate)
 
 tran 1n 4.6u 0 0.5n
 
@@ -119,9 +119,9 @@ meas tran second5 find v(code5) at=4.56u
 meas tran second6 find v(code6) at=4.56u
 meas tran second7 find v(code7) at=4.56u
 let code_first = (first0 > half) + 2 * (first1 > half) + 4 * (first2 > half) + 8 * (first3 > half)
-+ + 16 * (first4 > half) + 32 * (first5 > half) + 64 * (first6 > half) + 128 * (first7 > half)
+let code_first = code_first + 16 * (first4 > half) + 32 * (first5 > half) + 64 * (first6 > half) + 128 * (first7 > half)
 let code_second = (second0 > half) + 2 * (second1 > half) + 4 * (second2 > half) + 8 * (second3 > half)
-+ + 16 * (second4 > half) + 32 * (second5 > half) + 64 * (second6 > half) + 128 * (second7 > half)
+let code_second = code_second + 16 * (second4 > half) + 32 * (second5 > half) + 64 * (second6 > half) + 128 * (second7 > half)
 
 * the other columns' decisions in frames 1 (pH 7.25) and 2 (pH 6.75), in cycles
 meas tran others_first when v(cmp_others)=$&half rise=1 from=1.62u to=3.22u
