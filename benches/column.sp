@@ -16,11 +16,10 @@ Beakion bank column: trapped charge, FG reset request, then conversions at pH 6.
 * passivation for a coupling of 0.308
 * One transient only, so the passivation cannot be measured first as in the sense bench. It is
 * built as a MIM share that follows the MIM corner plus a fixed part, both fitted to the C_FG that
-* the sense bench's final coupling step gives at each corner (58.4, 62.2 and 54.0 fF at tt, ss
-* and ff, from sense's 0.310, 0.313 and 0.307 with its passivation of 26.3, 28.4 and 24.0 fF).
-* C_pass = 0.308 / 0.692 C_FG then needs 26.0, 27.7 and 24.0 fF: a 3.48u MIM (18.8 fF at tt)
-* and 7.25 fF give 26.0, 27.8 and 24.2 fF, a coupling of 0.308 to 0.309.
-.param cpass=7.25f mim_side=3.48u qtrap={0.2 * 77.6f}
+* the sense bench gives at each corner (56.4, 60.2 and 52.0 fF at tt, ss and ff, read within 3 ns
+* of its calibration step). C_pass = 0.308 / 0.692 C_FG then needs 25.1, 26.8 and 23.1 fF: a
+* 3.47u MIM (18.1 fF at tt) and 7.0 fF give 25.1, 26.9 and 23.3 fF, a coupling of 0.308 to 0.309.
+.param cpass=7.0f mim_side=3.47u qtrap={0.2 * 77.6f}
 
 * bank supply at the near end
 Vdd vdd 0 {vdd}

@@ -8,7 +8,7 @@ Beakion bank crosstalk: far column B at pH 7.0 while the other columns cross at 
 * no FG reset request; FG rests at VRST through MN2's leakage
 * Frame 0 integrates B's first sample, frames 1 and 2 convert it and the next one.
 .param t0=20n frame=1.6u cycle=5n t_request=1
-.param cpass=7.25f mim_side=3.48u qtrap=0 t_trap=1
+.param cpass=7.0f mim_side=3.47u qtrap=0 t_trap=1
 
 * the other columns' N1 at pH 7.25 and 6.75 (sense bench at tt, ss and ff)
 .param n1_725={vdd < 1.1 ? 0.7611 : (vdd > 1.3 ? 0.9058 : 0.8454)}
