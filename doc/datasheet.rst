@@ -1,25 +1,30 @@
 Beakion ISFET pH column: datasheet
 ==================================
 
-Beakion is one column of an ISFET pH readout for a DNA-sequencing sensor chip on
-IHP SG13G2 at 1.2 V. A weak-inversion ISFET discharges a precharged node for a
-fixed 304 cycles of a 200 MHz clock, so its exponential current law turns the
-pH shift on the floating gate (FG) into a step of about 150 mV/pH at the hold
-node N1. A single-slope ADC of 256 counts converts N1 to an 8-bit code once
-every 320 cycles (1.6 us), while the next sample integrates. The technique is
-the pH-to-time-to-voltage conversion of "A 201mV/pH, 375 fps and 512x576 CMOS
-ISFET Sensor in 65nm CMOS Technology" (Section II.B).
+Beakion is an ISFET pH readout for a DNA-sequencing sensor chip on IHP SG13G2
+at 1.2 V: a bank of 64 columns that convert together and share one ramp, one
+count and one sequencer. In each column a weak-inversion ISFET discharges a
+precharged node for a fixed 304 cycles of a 200 MHz clock, so its exponential
+current law turns the pH shift on the floating gate (FG) into a step of about
+150 mV/pH at the hold node N1. A single-slope ADC of 256 counts converts N1 to
+an 8-bit code once every 320 cycles (1.6 us), while the next sample
+integrates. The technique is the pH-to-time-to-voltage conversion of "A
+201mV/pH, 375 fps and 512x576 CMOS ISFET Sensor in 65nm CMOS Technology"
+(Section II.B).
 
-The column contains the three-transistor pixel with its replica (the reset
-level), the bias mirror, the integration node, two identical source followers,
-the ramp generator, a StrongARM comparator and the sequencer column_ctrl. All
-six analog blocks are drawn. The figures below come from a clean-clone run with
-all six extracted (capacitance only), after the column bench was given a time
-step of at most 0.5 ns: an earlier run stopped at ss and ff with "timestep too
-small" in frame 5 (Design failures).
+A column contains the three-transistor pixel with its replica (the reset
+level), its own bias mirror, the integration node, the signal follower and a
+ramp follower beside it, a StrongARM comparator, and a capture of 29 kit cells
+(a clock gate for its comparator and the latches of its code). The bank adds
+the current reference bias_ref, the ramp generator, the drivers of the phase,
+clock and count-bus lines, and the controller bank_ctrl. All eight analog cells
+(the six of a column with bias_ref and ramp_gen) are drawn, and the figures
+below are from their extracted netlists (capacitance only).
 
 Pins
 ----
+
+The bank:
 
 .. list-table::
    :header-rows: 1
@@ -30,31 +35,74 @@ Pins
      - Function
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V; each column's quiet analog pair and its comparator's
+       pair run from these pins as separate rails
    * - CLK
      - in
-     - 200 MHz column clock
+     - 200 MHz clock
    * - RST_N
      - in
      - logic reset, active low, released while CLK is low
    * - IREF
      - in
-     - 1 uA reference current into the column
+     - 1 uA reference current into the bank
    * - SEL
      - in
-     - row select of the pixel
+     - row select of the pixels
    * - FGRST
      - in
-     - FG reset request, rising edge
+     - FG reset request of every column, rising edge
+   * - PLATE_k
+     - inout
+     - floating gate of column k, to the passivation and the electrolyte
+   * - CODE_k[7:0]
+     - out
+     - code of column k's last conversion
+   * - VALID
+     - out
+     - high for 8 cycles from cycle 264 when every CODE_k holds a valid
+       reading
+
+A column (circuits/bank_column.spice and rtl/column_capture.sv):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - quiet pair of the bias, pixel, integrator and followers
+   * - VDDC, VSSC
+     - supply
+     - pair of the comparator and the capture
+   * - IREF
+     - in
+     - 1 uA from bias_ref, into the column's bias cell
+   * - SEL, RST, PRE_B, SMP_B, HRST_B
+     - in
+     - row select, FG reset and the integration phases, from the bank's
+       drivers
+   * - VRAMP
+     - in
+     - the bank's ramp line, into the column's ramp follower
+   * - CMP_CLK
+     - in
+     - the bank's gated comparator clock, into the column's clock gate
+   * - ARM, COPY, RAMP_EN
+     - in
+     - capture window, code copy (slot 32) and ramp enable from bank_ctrl
+   * - COUNT[7:0]
+     - in
+     - the count bus, in Gray code
    * - PLATE
      - inout
-     - floating gate, to the passivation and the electrolyte
+     - floating gate
    * - CODE[7:0]
      - out
      - code of the last conversion
-   * - VALID
-     - out
-     - high for 8 cycles from cycle 264 when CODE holds a valid reading
 
 Operating conditions
 --------------------
@@ -96,10 +144,15 @@ conversion of the previous one, and every phase edge sits on an 8-cycle grid.
    * - 16 to 319
      - the ISFET discharges N0 through the cascode (304 cycles)
    * - 0 to 257
-     - the ramp falls; the first synchronised crossing captures the count,
-       and a conversion with no crossing reads 255
+     - the ramp falls and the count bus counts in Gray code; each column's
+       capture latches close when its comparator flips, and its clock gate
+       stops its comparator; the bus stops at Gray(255), so a column that
+       does not cross reads 255
+   * - 256 to 263
+     - every column copies its capture into its code latches; CODE_k holds
+       the code of sample k from here
    * - 264
-     - CODE holds the code of sample k, and VALID is high for 8 cycles
+     - VALID is high for 8 cycles
    * - 264 to 271
      - N1 is reset to VDD
    * - 280 to 319

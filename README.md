@@ -1,22 +1,42 @@
 # Beakion
 
-Beakion is one column of an ISFET pH readout for a DNA-sequencing sensor chip, on IHP SG13G2 at 1.2 V.
-A weak-inversion ISFET discharges a precharged node for a fixed 304 clock cycles, so its exponential
-current law turns a small pH shift on the floating gate into a large voltage step at N1. A single-slope
-ADC of 256 counts at 200 MHz converts N1 to a code, and an 8-bit counter in SystemVerilog sequences the
-column and latches the code.
+Beakion is an ISFET pH readout for a DNA-sequencing sensor chip, on IHP SG13G2 at 1.2 V: a bank of
+64 columns that convert together, sharing one ramp, one count and one sequencer. In each column a
+weak-inversion ISFET discharges a precharged node for a fixed 304 clock cycles, so its exponential
+current law turns a small pH shift on the floating gate into a large voltage step at N1. A
+single-slope ADC of 256 counts at 200 MHz converts N1 to a code. The bank's controller (bank_ctrl, in
+SystemVerilog) sequences the columns and drives a count bus in Gray code, and each column latches
+the count at its own crossing.
+
+One column, as it sits in the bank:
 
 ```
- electrolyte (bench)                                 VDD                       VDD
+ electrolyte (bench)                                 VDDA                      VDDA
  ref. electrode + pH + C_pass            PRE_B -|[P0]            HRST_B -|[P1]
             |                                    |                         |
  RST -[MN2]- PLATE/FG --[MN0]-- COL --[MC]------ N0 --C0       SMP_B -[S0]- N1 --C_hold
   VRST -'                  |          VCAS                               |
                 SEL --[MN1]                                          [follower] --> VS --+
-                           VSS                                                          [StrongARM + SR]--> CMP --> column_ctrl --> CODE[7:0], VALID
- IREF --> [bias] --VBN--> follower sinks, ramp sink     [ramp_gen]--VRAMP--[follower]--> VR --+          |
-             '--I_REP--> [replica] --> VRST, VCAS                                  phases, RST <---------'
+                           VSSA                                                         [StrongARM + SR]--> CMP
+ IREF_k --> [bias] --VBN--> follower sinks             VRAMP line --[ramp follower]--> VR --+         |
+             '--I_REP--> [replica] --> VRST, VCAS                              CMP_CLK_k --'         |
+                                                              COUNT[7:0] --> [capture k] <-----------'--> CODE_k[7:0]
 ```
+
+The bank:
+
+```
+              bank (one)                                        column k (64 of them)
+ IREF --> [bias_ref] --IREF_k, 1 uA each-------------------> [bias] --> replica, follower sinks
+ CLK  --> [bank_ctrl] --PRE_B SMP_B HRST_B RST--[drivers]--> integrator, pixel reset
+              |        --CMP_CLK (gated)---------[drivers]--> [clock gate k] --> comparator k
+              |        --COUNT[7:0] (Gray)-------[drivers]--> [capture k] <-- CMP k --> CODE_k[7:0]
+              '--> RRST_B, RAMP_EN --> [ramp_gen] --VRAMP line--> [ramp follower k]
+```
+
+The standalone column (N = 1, with its own count and synchronised capture, module column_ctrl) is
+built from the same RTL and cells (circuits/column.spice); it is not signed off, and its power is
+recorded outside CI.
 
 ## Results
 
@@ -219,6 +239,34 @@ pixel_replica has a VDD port that the column architecture (Blocks) does not list
 replica's row-select copy needs VDD on its gate to match the pixel's. The logic clocks its phase registers only
 in the 10 slots where a phase changes, and stops its synchroniser once the code is captured.
 
+### The bank
+
+One bank_ctrl serves the 64 columns. It keeps the column's count and sequencer (a 9-bit count, phase
+registers clocked from count bit 2 in the slots where a phase changes, the FG reset timing) and gates
+one comparator clock for the bank, edges 0 to 263 and 304. A register of its own counts in Gray code
+on the falling edge of CLK, in step with the count, and drives the count bus, so each bus line
+changes once a count and half a period away from the comparator's decisions. The bus stops at
+Gray(255) from count 255 until the codes are copied, so a column that crosses late or never reads
+255 and never a wrapped low code.
+
+Each column has a capture of 29 kit cells (column_capture): a latch clock gate that passes the
+bank's comparator clock until the column's comparator has decided and again for the clearing edge
+of cycle 304, eight latches that follow the bus and close when the comparator's output rises, and
+eight code latches that take them over in slot 32 (cycles 256 to 263), with Gray-to-binary gates
+after them. A decision at edge n that lands before the bus moves reads n, a later one n+1, which is
+the standalone column's latency. CODE changes at cycle 256 and VALID pulses at cycle 264.
+
+The shared analog is in the bank as well. bias_ref takes the bench's IREF and sources 64 column
+currents of 1 uA, each from a cascoded PMOS unit, into each column's own bias cell, so I_REP and the
+follower sinks are made inside the column against its own rails, and only a current crosses the
+bank. A 65th unit feeds the ramp's bias diode, so the ramp current passes through the same chain of
+devices as I_REP. ramp_gen has 5.95 pF of MIM and 28 of the column's 100 nA sink pairs (2.8 uA), with
+a cascode under its steering pair; the line and the 64 ramp followers add about 1.05 pF that is not
+MIM, 15% of the node, so a MIM corner moves the code by under 2%. The drivers are kit buffers
+(sg13g2_buf_16, two or three in parallel a line) that bring every phase and clock edge to the far
+column within 0.2 ns. The pixel, integrator and followers of a column sit on a quiet analog pair of
+rails that carries no comparator or logic current, and C_ramp returns to the same quiet ground.
+
 ## Layout and planted faults
 
 layout/draw.py draws the six analog cells with the kit's PCells and hand-placed straight wires, and
@@ -240,22 +288,17 @@ by side, with the VSS rail and its substrate tie between the two rows.
 | comparator | ![comparator](doc/layout_comparator.png) |
 | bias | ![bias](doc/layout_bias.png) |
 | ramp_gen | ![ramp_gen](doc/layout_ramp_gen.png) |
+| bias_ref | ![bias_ref](doc/layout_bias_ref.png) |
 
-Six planted faults run with the configurations, each a patch in tests/faults applied to a copy:
+Eight planted faults run with the configurations, each a patch in tests/faults applied to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| bias_two_units | one of the three I_REP units left out of the bias mirror, in its schematic and its layout | not caught by the sensitivity row (107.7 mV/pH at ss), listed in signoff/pending |
+| bias_two_units | one of the three I_REP units left out of the bias mirror, in its schematic and its layout | sensitivity row at ss (89.6 mV/pH on a patched copy, `signoff sim` of the sense bench) |
 | bias_two_units_ratio | the same patch | irep_ratio row at every corner (bias) |
 | bias_unit_drain_on_pg | the middle I_REP unit drawn as an input unit, its drain on pg, and entered so in the schematic, so LVS still matches | irep_ratio row at every corner (bias) |
 | hold_cap_as_c0 | C_hold drawn, and entered in the schematic, at C0's size, so LVS still matches | integrated_step row at ss (integrator) |
+| ramp_cap_column_size | the bank's ramp capacitor drawn, and entered in the schematic, at the standalone column's 12.3 um | linearity row at every corner (ramp_gen) |
 | select_labels_swapped | port labels of the pixel's row select and the replica's select copy swapped | LVS of pixel_replica |
-| capture_early | code latches opened by the first synchroniser stage, one cycle early | logic bench (models configuration) |
-
-bias_two_units also moves the model. On a copy patched with it, `signoff sim signoff/beakion.toml
-model --corner ss_1p08V_0C` reads a reset current of 18.6 nA against 27.9 nA and a model sensitivity of
-94.3 mV/pH against 137.8, while the transistors give 107.7 mV/pH against 147.8 (`signoff sim
-signoff/beakion.toml sense --corner ss_1p08V_0C --samples 0` on the same copy). That is above the
-sensitivity row's 100 mV/pH, so with the hold's pixel the models configuration no longer catches it,
-and the case is listed as a miss in signoff/pending. The same patch is planted again in the bias
-cell's configuration (bias_two_units_ratio), where the irep_ratio row catches it.
+| capture_early | the standalone column's code latches opened by the first synchroniser stage, one cycle early | logic bench (models configuration) |
+| bus_rising_edge | the bank's count-bus register clocked on the rising edge of CLK | logic bench (models configuration) |
