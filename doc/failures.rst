@@ -650,3 +650,24 @@ Shared logic power read as almost nothing
     from the RTL, so its power report came out near zero. The power script
     runs the logic bench on the routed netlist with the kit's cell models
     instead, and fails unless every pin is annotated.
+
+Other columns' bias cells failed the operating point
+    In the bank column bench the 63 other columns' bias cells, lumped as one
+    cell with m = 63, left ngspice with failed gmin and source stepping and a
+    transient operating point. Their load on bias_ref is now their input
+    diodes alone (one 8u/8u device with m = 63), which converges.
+
+Power deck's operating point through the comparator's clock gate
+    The loop of comparator, clock gate and gated comparator clock had no
+    unique operating point, and ngspice fell back to a transient one. A
+    .nodeset on the comparator output and the column clock starts the deck
+    from the state that follows cycle 304.
+
+Bank column runs past the bench's time limit
+    The bank column bench simulates 376 transistors (bias_ref 143 and
+    ramp_gen 67 of them) and 1,207 extracted capacitors against about 155
+    transistors in the standalone deck, and took 82 minutes of processor
+    time at ff, against 33 to 35 for the standalone deck. The first tt and ss
+    runs passed the bench's 60-minute limit and gave no value. Leaving the
+    idle clock and bus drivers out of the deck cut 24% on a 0.6 us stretch;
+    KLU gave nothing. The limit is now 90 minutes.
