@@ -7,9 +7,12 @@ follower's. A higher pH leaves N1 nearer VDD and reads a lower code. The window
 is codes 10 to 245, and a reading is good when pH 6.75, 7.0 and 7.25 stay inside
 it with steps of at least 15 codes.
 
-The figures below were made with the earlier pixel (a 1u/4u ISFET, before the
-source floor and the level shift of the hold) and have not been repeated on the
-present one. The datasheet gives the present pixel's input range from the
+The input range below was read with the earlier pixel (a 1u/4u ISFET, before
+the source floor and the level shift of the hold) and has not been repeated on
+the present one. The yield table's last row is the present pixel, read through
+the bank's ramp with its line and 63 other followers (make window-yield on
+2026-12-22, extracted cells, signoff's samples 1 to 300 at tt); it took 111
+minutes on 3 of 8 shared cores. The datasheet gives the present pixel's input range from the
 model's transfer curve, and its 30-sample yield from the clean-clone run.
 
 The sense bench turns every run into codes. It runs the ramp once through its
@@ -82,6 +85,12 @@ window too narrow for the pixel's mismatch).
      - 294 of 300 (98.0%)
      - samples 60, 70, 176, 271 and 298 read pH 6.75 at codes 245.4 to 261.0;
        sample 163 (123 mV/pH) has a step of 14.5 codes
+   * - make window-yield, present pixel with the bank's ramp
+     - 300
+     - 186.7, 17.1 codes
+     - 293 of 300 (97.7%)
+     - samples 136, 172, 224, 250, 260 and 271 read pH 6.75 at codes 245.7
+       to 262.3; sample 77 has a step of 14.2 codes
 
 Both runs are at tt with fixed seeds (signoff's samples 1 to 30 and 1 to 300),
 on the same netlists as above. The 300-sample run took about 30 minutes on a
