@@ -40,93 +40,27 @@ recorded outside CI.
 
 ## Results
 
-The datasheet (doc/datasheet.rst) is written for a designer who integrates the column: pins,
-timing, results per corner, the hold of a reading and its valid reading time, the error budget in pH,
-the input range and the passivation that the pixel needs.
+The datasheet (doc/datasheet.rst) is written for a designer who integrates the bank: pins of the bank
+and of a column, timing, results per corner, the power split, the hold of a reading, the error budget
+in pH, the input range and the passivation that the pixel needs.
 
-All six analog blocks (the pixel with its replica, the bias mirror, the integration node, the
-follower, the ramp generator and the comparator) are drawn (layout/draw.py), and each passes DRC,
-LVS and its own row in its own configuration. Every bench of the models configuration simulates all
-six extracted (capacitance only). The figures below are from the clean-clone run of .ci/run on
-2026-12-22 at the commit whose floating-gate decks set gmin to 1e-16 S, with all six cells
-extracted (`signoff run` of the configuration named, and `make typical` beside it). Two clean-clone
-runs started on 2026-12-21 with ngspice's default gmin read the same figures but the column power, 64.5 uW
-against 64.4. An earlier
-clean-clone run without the column bench's 0.5 ns time step stopped at ss and ff with "timestep too small" in frame 5
-(Design failures); separate `signoff sim signoff/beakion.toml column --corner C` runs of the present
-bench read the same codes as the run below at all three corners. signoff's own report says "met on the schematic" for most rows, because
-the kit's standard cells that drive the phases in the benches have no layout of ours. The limits in
-the first table are the specification's.
+All eight analog cells (the pixel with its replica, the bias mirror, the integration node, the
+follower, the comparator, the ramp generator and the bank's current reference bias_ref) are drawn
+(layout/draw.py), each passes DRC, LVS and its own row in its own configuration, and every bench of
+the models configuration simulates them extracted (capacitance only), with the kit cells of the
+benches extracted from the kit's layout as well. The locked rows are measured on the bank: the column
+bench is the far column of the bank, at the far end of its ramp line, phase lines and rails, with the
+bank's reference, ramp and drivers on transistors and the bank's logic co-simulated. The figures are
+from the clean-clone run of .ci/run on 2026-12-22 at the commit named in Sign-off (`signoff run` of
+the configuration named, and `make typical` beside it). The limits in the first table are the
+specification's.
 
-| row | limit | figure | corner | from | run |
-|---|---|---|---|---|---|
-| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 164.3 / 147.8 / 180.2 mV/pH | tt / ss / ff | extracted | `signoff run` |
-| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.7% (30 samples) | tt | extracted | `signoff run` |
-| sensitivity, stretch | at least 150 mV/pH | 164.3 mV/pH | tt | extracted | `signoff run` |
-| whole column at typical, smallest step | at least 15 codes | 18 (codes 211, 191, 173) | tt | extracted | `signoff run` |
-| whole column after trapped charge and reset, smallest step | at least 15 codes | 18 / 19 / 17 (codes 211, 191, 173; 219, 198, 179; 206, 187, 170) | tt / ss / ff | extracted | `signoff run` |
-| whole column, lowest code | at least 10 | 173 / 179 / 170 | tt / ss / ff | extracted | `signoff run` |
-| whole column, highest code | at most 245 | 211 / 219 / 206 | tt / ss / ff | extracted | `signoff run` |
-| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0092 mV | ff, 70 C | extracted | `signoff run` |
-| column power converting every 1.6 us | at most 70 uW | 64.4 uW | tt, 1.2 V, 27 C | extracted, logic as the Yosys netlist in kit transistors | `signoff run` |
-| column power, stretch | at most 30 uW | 64.4 uW, unmet | tt | as above | `signoff run` |
-| input-referred noise of a reading | at most 0.015 pH rms | 0.0089 pH rms | tt | estimate from .noise, extracted | `signoff run` |
-| model against transistors on sensitivity | within 10% | 3.8 / 6.7 / 0.9% (model 158.1 / 137.8 / 178.6 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
-| logic bench around the model | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
-| reset test | 0 unknown outputs | 0 | typical only | RTL in Icarus | `signoff run` |
-| routed column_ctrl at 200 MHz, 5% derate: violations | 0 | 0 | slow and fast Liberty | routed | `signoff run` |
-| the same, worst setup slack | at least 0 ns | +0.53 ns | slow and fast Liberty | routed | `signoff run` |
-| the same, worst hold slack | at least 0 ns | +0.12 ns | slow and fast Liberty | routed | `signoff run` |
-
-The project's own rows, with limits of our own:
-
-| row | limit | figure | corner | from | run |
-|---|---|---|---|---|---|
-| hold_retained_low: the lower of the two FG steps kept 1 ms after a step of +0.25 or -0.25 pH | at least 0.9 | 0.977 / 0.985 / 0.959 | tt / ss / ff | extracted | `signoff run` |
-| hold_retained_high: the higher of the two | at most 1.1 | 1.006 / 1.011 / 0.977 | tt / ss / ff | extracted | `signoff run` |
-| shift_phase_margin: the replica's level-shift loop, from VRST's step response as a second-order loop | at least 45 degrees | 76 / 76 / 76 (no overshoot, a lower bound) | tt / ss / ff | extracted | `signoff run` |
-| comparator_errors: wrong decisions on a +-1 mV pattern through the followers at the ramp levels of codes 10, 128 and 245 | 0 | 0 / 0 / 1, unmet and listed | tt / ss / ff | extracted | `signoff run` |
-| reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 15.0 codes, unmet | tt | extracted | `signoff run` |
-| code_window_yield (stretch): share of samples with pH 6.75 to 7.25 inside codes 10 to 245, steps of 15 | 1 | 0.9 (30 samples), unmet | tt | extracted | `signoff run` |
-| pixel_replica current_ratio: pixel current over I_REP | 0.92 to 1.08 | 1.018 / 1.012 / 1.025 | tt / ss / ff | extracted | `signoff run signoff/pixel_replica.toml` |
-| integrator integrated_step: N1 step over one window at 28 nA | 300 to 480 mV | 375.9 / 343.5 / 415.3 mV | tt / ss / ff | extracted | `signoff run signoff/integrator.toml` |
-| follower headroom: V_GS plus the sink's knee at IN = 0.60 V | at most 500 mV | 338 / 392 / 280 mV | tt / ss / ff | extracted | `signoff run signoff/follower.toml` |
-| comparator decision_errors: wrong 1 mV decisions through the drawn followers | 0 | 0 / 0 / 0 | tt / ss / ff | extracted | `signoff run signoff/comparator.toml` |
-| bias irep_ratio: I_REP over IREF into a load at the replica's sizes | 0.027 to 0.0352 | 0.0306 / 0.0285 / 0.0335 | tt / ss / ff | extracted | `signoff run signoff/bias.toml` |
-| ramp_gen linearity: largest deviation of VRAMP, sampled each cycle, from its straight line over codes 10 to 245 | at most 0.5 LSB | 0.235 / 0.286 / 0.239 LSB | tt / ss / ff | extracted | `signoff run signoff/ramp_gen.toml` |
-
-Every drawn cell passes DRC, LVS and its own row in its own configuration and ends in SIGNOFF PASS
-(areas: pixel_replica 738 um2, integrator 163 um2, follower 207 um2, comparator 215 um2, bias
-1,139 um2, ramp_gen 289 um2). The comparator's row at the column's ramp levels misses by one
-decision at ff with the drawn cell (signoff/pending gives the four attempts); each such error moves a
-code by one at most, and the whole column's rows are met with the drawn comparator. `make typical`
-in the same run read codes 211, 191 and 173 and 164.3 mV/pH at tt.
-
-The codes are for pH 6.75, 7.0 and 7.25. The noise of a reading is one conversion less the mean of 16
-after reset, estimated from .noise runs plus kT/C and the discharge current; the error budget in the
-datasheet lists its terms in pH at each corner (`make budget`). The model's figures come from the
-model bench, whose block runs at each corner give the model's parameters, the FG leak among them.
-With the hold's pixel the model's codes sit 10, 17 and 6 below the transistors' (tt, ss, ff), against
-4, 7 and 2 with the earlier pixel. The pixel's own block run gives the same currents with pH steps
-held 20 times longer, so the floor's settling is not the cause; the cause has not been found. The
-logic bench and the flow have no analog corner: signoff prints them at tt_1p20V_27C, and the flow
-reports its own worst over the slow and fast Liberty.
-
-Open items, all listed in signoff/pending: the comparator row above; the planted fault
-bias_two_units, which the sensitivity row no longer catches with the hold's pixel; the hold at ff,
-1.08 V, 70 C, a crossing where the pixel's floor falls with the supply; N0 - COL at code 245, which
-is under the 150 mV budget at ss with bcs passives and at ff; bank mode and correlated double
-sampling, not built.
-
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) are in "Crossings of the specification's ranges", the code window's input
-range and yield in "Code window and its yield", and the model's 10 ms record after a reset in "Hold
-of a reading in the column model", all under doc/.
+@@RESULTS@@
 
 ## Commands
 
-The whole column at typical, printing the three codes (pH 6.75, 7.0, 7.25) and then the sensitivity
-at N1:
+The far column of the bank at typical, printing the three codes (pH 6.75, 7.0, 7.25), and then the
+sensitivity at N1:
 
     make typical
 
@@ -143,16 +77,18 @@ Outside CI, each block's shortest bench at the crossings of the specification's 
 window's yield over 300 mismatch samples, the model's transfer curve from pH 4 to 10 at the three
 corners (doc/model_transfer.csv), the model's codes for 10 ms after a reset at constant pH and after a
 step of each sign (doc/model_hold.csv), the error budget in pH with the valid reading time
-(doc/budget.csv, after make window-yield), and the datasheet's plots from those records:
+(doc/budget.csv, after make window-yield), the power of the standalone column (N = 1, its own count,
+one conversion with its logic as kit transistors), and the datasheet's plots from those records:
 
     make crossings
     make window-yield
     make transfer
     make hold-record
     make budget
+    make standalone-power
     make plots
 
-The model bench, the logic bench and the OpenROAD flow of column_ctrl run alone with
+The model bench, the logic bench and the OpenROAD flow of the bank's logic run alone with
 
     signoff sim signoff/beakion.toml model --corner tt_1p20V_27C
     signoff sim signoff/beakion.toml logic
@@ -199,7 +135,7 @@ both ISFETs sit on a floor made of three PMOS diodes from VDD, which lifts them 
 MN2 is hard off, and the level shift lets the pixel drain's overlap current into FG cancel MN2's
 overlap current out of it. The pixel and its replica are one cell, pixel_replica, with each ISFET
 drawn as two 2u/1u halves in one row (dummy, pixel, replica, replica, pixel, dummy). C0 (61 fF) and C_hold (32 fF) integrate the pixel current for 304 cycles,
-so N1 falls about 0.40 V at pH 7.0 and typical, and pH moves it by about 165 mV/pH.
+so N1 falls about 0.37 V at pH 7.0 and typical, and pH moves it by about 149 mV/pH.
 
 A pH change is read against the reset at the start of a flow, so FG must keep it between resets. The
 hold bench steps the pH by +0.25 and -0.25 after a reset and reads FG 5 us and 1 ms later; the net
@@ -207,37 +143,30 @@ FG current stays within 12 fA at every corner, which keeps 96 to 101% of a step 
 through a whole flow of a second or more is out of reach on sg13_lv, because it would need about
 11 aA of net FG current, so a flow is read in windows of a few ms after a reset.
 
-The ramp is a 100 nA sink into 227 fF of MIM, started from VDD, so the code is ratiometric in the two
-currents, which both come from IREF. Signal and ramp pass through identical NMOS followers into a
-StrongARM comparator with complementary inputs: a PMOS pair decides the low half of the followers'
-range, and an NMOS pair that drains the p nodes, with always-on PMOS charge paths beside the PMOS
-pair, decides the top of it, where the ramp follower starts one V_GS below VDD. column_ctrl counts 320 cycles a conversion (three ripple stages, then a synchronous count of 8-cycle
-slots and a modulo-5 stage, so that every count bit settles within the 2.5 ns before the falling-edge
-capture), sets the phases, synchronises the comparator and latches the code, which it flags with
-VALID. flow/run.py takes it through the stock OpenROAD flow (ORFS) for ihp-sg13g2 at 200 MHz, with a
-generated clock on every stage and gate that clocks a register.
+The bank's ramp sinks 2.8 uA from 5.95 pF of MIM, started from VDD, so the code is ratiometric in
+the two currents, which both come from IREF through the same chain of devices. Signal and ramp pass
+through identical NMOS followers into a StrongARM comparator with complementary inputs: a PMOS pair
+decides the low half of the followers' range, and an NMOS pair that drains the p nodes, with
+always-on PMOS charge paths beside the PMOS pair, decides the top of it, where the ramp follower
+starts one V_GS below VDD. The count of 320 cycles a conversion has three ripple stages, then a
+synchronous count of 8-cycle slots and a modulo-5 stage, so that every count bit settles within half
+a period. flow/run.py takes the bank's logic (bank_ctrl with its 64 captures, 3,821 cells routed)
+through the stock OpenROAD flow (ORFS) for ihp-sg13g2 at 200 MHz, with a generated clock on every
+stage and gate that clocks a register, and times the count bus from its register to the farthest
+capture latch.
 
 model/column_model.sv is a real-number model of the analog column that reads like its equations
-(pixel current from the reset current and the FG shift, the FG's leak between resets, integration with
-the switch steps, followers, ramp, comparator with offset and level-dependent delay), wired to the real
-column_ctrl. The model
-bench takes its parameters from short block runs at the corner, and the logic bench runs column_ctrl
-around it.
-
-| port | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | in | 200 MHz column clock |
-| RST_N | in | logic reset, released while CLK is low |
-| IREF | in | 1 uA reference current into the column |
-| SEL | in | row select |
-| FGRST | in | floating-gate reset request; RST is raised at cycle 96 for exactly 320 cycles |
-| PLATE | inout | floating gate, the ISFET's sensing node |
-| CODE[7:0], VALID | out | code of the last conversion, valid from cycle 264 for 8 cycles |
+(pixel current from the reset current, the FG shift and N0, the FG's leak between resets,
+integration with the switch steps, followers, ramp, comparator with offset and a delay that follows
+the level and grows with ln(1/overdrive)). model/bank_run.sv puts 64 of them, each pixel with its own
+mismatch draw (2.76 mV on FG, the pixel against its replica), around the real bank logic. The model
+bench takes the parameters from short block runs at the corner, and the logic bench runs the bank
+and the standalone column around the model.
 
 pixel_replica has a VDD port that the column architecture (Blocks) does not list, because the
 replica's row-select copy needs VDD on its gate to match the pixel's. The logic clocks its phase registers only
-in the 10 slots where a phase changes, and stops its synchroniser once the code is captured.
+in the 10 slots where a phase changes; the standalone column's capture stops its synchroniser once
+the code is captured.
 
 ### The bank
 
