@@ -177,90 +177,28 @@ before the reset.
 Results
 -------
 
-Every figure is from the clean-clone run of 2026-12-22 (``signoff run``)
-with all six analog blocks extracted; the runs started on 2026-12-21, with ngspice's
-default gmin in the floating-gate decks, read the same but a column power of
-64.5 uW. The codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0
-with the trapped-charge step applied before it.
-The schematic figures of earlier datasheets were made with the earlier pixel
-(a 1u/4u ISFET without the floor and the level shift) and have not been
-repeated.
+Every figure is from the clean-clone run of 2026-12-22 (``signoff run`` of the
+models configuration) with all eight analog cells extracted, unless a row names
+another run. The column rows are measured on the far column of the bank. The
+codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0 with the
+trapped-charge step applied before it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 18 14 34
+@@DSRESULTS@@
 
-   * - Row
-     - Limit
-     - Corner
-     - Extracted (``signoff run``)
-   * - Sensitivity at N1, chord over pH 6.75 to 7.25
-     - at least 100 mV/pH
-     - tt / ss / ff
-     - 164.3 / 147.8 / 180.2 mV/pH
-   * - Sensitivity spread under mismatch
-     - at most 15%
-     - tt
-     - 6.7% (30 samples)
-   * - Whole column, codes
-     - 10 to 245, steps of at least 15
-     - tt
-     - 211, 191, 173 (the same in ``make typical`` beside the run)
-   * -
-     -
-     - ss
-     - 219, 198, 179
-   * -
-     -
-     - ff
-     - 206, 187, 170
-   * - FG droop over 20.8 us after reset
-     - at most 0.3 mV
-     - ff, 70 C
-     - 0.0092 mV
-   * - FG step kept 1 ms after +-0.25 pH, lower / higher sign (our own rows)
-     - 0.9 to 1.1
-     - tt / ss / ff
-     - 0.977 / 1.006, 0.985 / 1.011, 0.959 / 0.977
-   * - Column power, converting every 1.6 us
-     - at most 70 uW
-     - tt
-     - 64.4 uW
-   * - Input-referred noise of a reading (estimate from .noise)
-     - at most 0.015 pH rms
-     - tt
-     - 0.0089 pH rms
-   * - Comparator: wrong decisions on a +-1 mV pattern through the followers
-       at the ramp levels of codes 10, 128 and 245 (a limit of our own)
-     - 0
-     - tt / ss / ff
-     - 0 / 0 / 1, listed as open
-   * - Model against transistors on sensitivity
-     - within 10%
-     - tt / ss / ff
-     - 3.8 / 6.7 / 0.9% (model 158.1 / 137.8 / 178.6 mV/pH)
-   * - Logic bench around the model, reset test
-     - 0 failures, 0 unknown outputs
-     - RTL in Icarus
-     - 0 failures, 0 unknown outputs
-   * - column_ctrl routed at 200 MHz, 5% derate
-     - 0 violations, slack at least 0 ns
-     - slow and fast Liberty
-     - 0 violations, worst setup slack +0.53 ns, worst hold slack +0.12 ns
+Power
+-----
 
-The column power is simulated with column_ctrl as the Yosys netlist in kit
-transistors, not the routed one, because one conversion of its 1,672
-transistors already takes about 50 minutes of CI.
+@@DSPOWER@@
 
 Error budget
 ------------
 
 The error of one reading, one conversion less the baseline, comes from
 ``make budget`` (model/budget.py), which runs the noise, sense and hold benches
-at each corner with all six cells extracted. Its gain spread was taken from a
-30-sample mismatch run of the sense bench at tt (``signoff sim`` with
-``--samples 30``, the sensitivity spread row's own samples), because the
-300-sample run of ``make window-yield`` was not repeated on the present pixel.
+at each corner with the cells extracted, run on 2026-12-22 after the sense
+bench was set to start precharged and its ramp to read through the bank's
+line. Its gain spread is the 300-sample run of ``make window-yield`` of the
+same day.
 Its record is budget.csv in this folder. Random terms are estimates from .noise runs, kT/C and the
 discharge current, referred to N1 and divided by the corner's sensitivity.
 
@@ -272,76 +210,76 @@ discharge current, referred to N1 and divided by the corner's sensitivity.
      - ss
      - ff
    * - Precharge, hold reset and sampling kT/C
-     - 0.0022
-     - 0.0022
-     - 0.0022
+     - 0.0024
+     - 0.0026
+     - 0.0024
    * - Discharge shot noise
-     - 0.0050
-     - 0.0048
-     - 0.0084
+     - 0.0053
+     - 0.0052
+     - 0.0086
    * - ISFET flicker
      - 0.0014
      - 0.0009
-     - 0.0054
+     - 0.0056
    * - Signal and ramp followers
-     - 0.0043
-     - 0.0043
-     - 0.0044
+     - 0.0048
+     - 0.0050
+     - 0.0048
    * - Comparator
-     - 0.0029
-     - 0.0032
-     - 0.0025
-   * - Ramp reset kT/C and ramp current
-     - 0.0028
-     - 0.0028
-     - 0.0030
-   * - Quantization
-     - 0.0036
-     - 0.0034
+     - 0.0031
      - 0.0039
+     - 0.0027
+   * - Ramp reset kT/C and ramp current
+     - 0.0010
+     - 0.0010
+     - 0.0011
+   * - Quantization
+     - 0.0040
+     - 0.0039
+     - 0.0042
    * - Reading, in quadrature
-     - 0.0089
-     - 0.0088
-     - 0.0124
+     - 0.0092
+     - 0.0095
+     - 0.0126
    * - Sensitivity at N1 (mV/pH)
-     - 164.3
-     - 147.8
-     - 180.2
-   * - Gain spread under mismatch, sigma per pH of change (tt, 30 samples)
-     - 0.067
-     - 0.067
-     - 0.067
+     - 149.0
+     - 129.7
+     - 166.3
+   * - Gain spread under mismatch, sigma per pH of change (tt, 300 samples)
+     - 0.077
+     - 0.077
+     - 0.077
    * - FG drift at constant pH (pH per ms)
      - -0.0037
-     - -0.0032
-     - 0.0022
+     - -0.0030
+     - 0.0017
    * - Decay time constant of a step (ms)
-     - 114
-     - 539
+     - 113
+     - 529
      - 30
    * - Valid reading time after the release (us)
-     - 1544
-     - 2406
-     - 1225
+     - 1582
+     - 2711
+     - 1304
    * - FG reset kT/C, removed by the baseline
-     - 0.0154
-     - 0.0154
-     - 0.0153
+     - 0.0160
+     - 0.0162
+     - 0.0156
    * - FG reset charge step, removed by the baseline
-     - 0.113
-     - 0.100
-     - 0.117
+     - 0.101
+     - 0.084
+     - 0.106
    * - Charge trapped after the release for one pH (fC)
-     - 1.22
-     - 1.22
-     - 1.26
+     - 1.15
+     - 1.11
+     - 1.20
 
 Offsets that the baseline removes, per flow: the FG reset's kT/C (about
-0.015 pH on 78 to 93 fF) and its charge step (0.10 to 0.12 pH). Charge trapped
+0.016 pH on 75 to 87 fF) and its charge step (0.08 to 0.11 pH). Charge trapped
 on the FG after the release is not removed; 1.2 fC moves the reading by one pH.
 
-At ff the reading's noise rises to 0.0124 pH, because the discharge shot noise
-and the ISFET flicker terms grow there (0.0084 and 0.0054 pH, against 0.0048 and
+At ff the reading's noise rises to 0.0127 pH, because the discharge shot noise
+and the ISFET flicker terms grow there (0.0086 and 0.0056 pH, against 0.0048 and
 0.0009 with the earlier pixel). The noise bench's terms were not split further,
 so which device of the present pixel adds them is not known. The noise row is
 judged at tt.
