@@ -671,3 +671,14 @@ Bank column runs past the bench's time limit
     runs passed the bench's 60-minute limit and gave no value. Leaving the
     idle clock and bus drivers out of the deck cut 24% on a 0.6 us stretch;
     KLU gave nothing. The limit is now 90 minutes.
+
+Bank power bench gave no figure in CI
+    The power bench's one ngspice run (the column slice with its capture as
+    428 kit transistors, the bank's drivers with the count bus toggling every
+    cycle, the lines, ramp_gen and bias_ref, over one conversion) passed the
+    bench's own 30-minute limit in the clean-clone run, with about ten other
+    simulations on the 8 cores, so the locked power rows had no value on the
+    bank. It had not been run to the end on a quiet machine either. Not fixed:
+    the slice and the shared part can run as two decks side by side, and the
+    count bus and its drivers, which need no column on transistors, can run
+    over a few slots and be scaled to the conversion.
