@@ -1,4 +1,5 @@
 """Power of one bank column: its own slice plus a 64th of the bank's shared part."""
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -222,7 +223,11 @@ def main():
     stdcells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     path = folder / "slice_and_shared.sp"
     path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    # the shared logic's flow and its gate-level run go beside the transistor run, on cores of their own
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        logic_job = pool.submit(shared_logic_power, LOGIC_POWER)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+        logic_uw = logic_job.result()
     log = folder / "slice_and_shared.log"
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or TRANSIENT_FAILURE.search(done.stdout + done.stderr):
@@ -233,7 +238,7 @@ def main():
     powers = supply_powers(table, SUPPLIES, vdd, T0 + FRAME, T0 + 2 * FRAME)
     figures = column_power({name: powers[name] for name in SLICE_SUPPLIES},
                            {name: powers[name] for name in SHARED_SUPPLIES},
-                           shared_logic_power(LOGIC_POWER))
+                           logic_uw)
     figures["crossing_cycle"] = crossing
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
