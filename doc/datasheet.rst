@@ -183,12 +183,101 @@ another run. The column rows are measured on the far column of the bank. The
 codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0 with the
 trapped-charge step applied before it.
 
-@@DSRESULTS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 14 34
+
+   * - Row
+     - Limit
+     - Corner
+     - Extracted
+   * - Sensitivity at N1, chord over pH 6.75 to 7.25
+     - at least 100 mV/pH
+     - tt / ss / ff
+     - 149.0 / 129.7 / 166.3 mV/pH
+   * - Sensitivity spread under mismatch
+     - at most 15%
+     - tt
+     - 6.5% (30 samples); 7.7% (300 samples, ``make window-yield``)
+   * - Whole column (far column of the bank), codes
+     - 10 to 245, steps of at least 15
+     - ff
+     - 206, 187, 169 (``signoff sim`` of the column bench, passivation for
+       a coupling of 0.3045)
+   * -
+     -
+     - tt / ss
+     - @@DSCOL@@
+   * - FG droop over 20.8 us after reset
+     - at most 0.3 mV
+     - ff, 70 C
+     - 0.0123 mV
+   * - FG step kept 1 ms after +-0.25 pH, lower / higher sign (our own rows)
+     - 0.9 to 1.1
+     - tt / ss / ff
+     - 0.976 / 1.006, 0.986 / 1.010, 0.961 / 0.975
+   * - Column power, converting every 1.6 us
+     - at most 70 uW (ours: 30 uW in a bank)
+     - tt
+     - no figure on the bank yet (see Power)
+   * - Input-referred noise of a reading (estimate from .noise)
+     - at most 0.015 pH rms
+     - tt
+     - 0.0092 pH rms
+   * - Comparator: wrong decisions on a +-1 mV pattern at the bank ramp's
+       levels of codes 10, 128 and 245 (a limit of our own)
+     - 0
+     - tt / ss / ff
+     - 0 / 0 / 1, listed as open
+   * - Model against transistors on sensitivity
+     - within 10%
+     - tt / ss / ff
+     - 4.1 / 4.2 / 4.8% (model 155.1 / 135.2 / 174.1 mV/pH)
+   * - Model's steps and codes against the transistors' (our own rows)
+     - 2 and 3 codes
+     - tt / ss / ff
+     - steps 1.02 / 0.98 / 1.25, codes 1.47 / 2.02 / 2.90
+   * - The bank's ramp at the far column: linearity, against the near
+       column (our own rows)
+     - 0.5 and 0.25 LSB
+     - tt / ss / ff
+     - 0.143 / 0.145 / 0.169 LSB; 0.012 LSB at every corner
+   * - Slowest phase or clock edge at the far column (our own row)
+     - 0.2 ns
+     - tt / ss / ff
+     - 0.107 / 0.152 / 0.082 ns
+   * - Logic bench around the model, reset test
+     - 0 failures, 0 unknown outputs
+     - RTL in Icarus
+     - 0 failures, 0 unknown outputs
+   * - Bank logic (bank_ctrl and 64 captures) routed at 200 MHz, 5% derate
+     - 0 violations, slack at least 0 ns
+     - slow and fast Liberty
+     - 0 violations, worst setup slack +0.216 ns, worst hold slack +0.127 ns
+
+The crosstalk row of our own (a quiet column's code moves at most 1 code when
+the other 62 columns' crossing moves from pH 7.25 to 6.75) has no figure yet:
+its deck passed its 25-minute limit in the clean-clone run.
 
 Power
 -----
 
-@@DSPOWER@@
+The bank's power has not been measured yet. The power bench simulates a
+column slice (its comparator, capture as 428 kit transistors, followers and
+the rest) and the shared part (drivers with the lines' loads, ramp_gen,
+bias_ref) on transistors over one conversion, and adds the shared logic's
+power; in the clean-clone run of 2026-12-22 its transistor run passed its
+30-minute limit and gave no value. The shared logic, bank_ctrl routed by the
+stock flow, draws 248.3 uW at the typical Liberty with the logic bench's
+activity (OpenSTA, ``python3 flow/power.py``), 3.9 uW a column: registers
+151.5 uW (the eight Gray bus flops about 97 uW of it), clock 75.9 uW and logic
+20.9 uW. The plan's budget for a column of the bank is 26 uW (comparator 12,
+clock gate and capture 7, followers, pixel and bias 3, shared part 4).
+
+The standalone column (N = 1) drew 64.4 uW with its own count and sequencer in
+the clean-clone run before the bank, with the standalone ramp of 100 nA; with
+the bank's ramp of 2.8 uA it will draw about 3 uW more (an estimate).
+``make standalone-power`` records it and was not run this time.
 
 Error budget
 ------------
@@ -439,6 +528,9 @@ Layout
    * - bias
      - 1,139 um2
      - .. image:: layout_bias.png
-   * - ramp_gen
-     - 289 um2
+   * - ramp_gen (the bank's)
+     - 11,917 um2
      - .. image:: layout_ramp_gen.png
+   * - bias_ref (the bank's)
+     - 8,457 um2
+     - .. image:: layout_bias_ref.png

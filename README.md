@@ -55,7 +55,61 @@ from the clean-clone run of .ci/run on 2026-12-22 at the commit named in Sign-of
 the configuration named, and `make typical` beside it). The limits in the first table are the
 specification's.
 
-@@RESULTS@@
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 149.0 / 129.7 / 166.3 mV/pH | tt / ss / ff | extracted | `signoff run` |
+| sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.5% (30 samples); 7.7% (300 samples) | tt | extracted | `signoff run`; `make window-yield` |
+| sensitivity, stretch | at least 150 mV/pH | 149.0 mV/pH, unmet | tt | extracted | `signoff run` |
+| whole column, smallest step (function_typ, column_step) | at least 15 codes | 18 at ff (codes 206, 187, 169); tt and ss: see below | ff | extracted, far column of the bank | `signoff sim ... column --corner ff_1p32V_70C` |
+| whole column, lowest / highest code | at least 10 / at most 245 | 169 / 206 | ff | as above | as above |
+| floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0123 mV | ff, 70 C | extracted | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | no figure on the bank (the bench's transistor run passed its limit) | tt | | `signoff run` |
+| column power, stretch | at most 30 uW | no figure on the bank | tt | | `signoff run` |
+| input-referred noise of a reading | at most 0.015 pH rms | 0.0092 pH rms | tt | estimate from .noise, extracted | `signoff run` |
+| model against transistors on sensitivity | within 10% | 4.1 / 4.2 / 4.8% (model 155.1 / 135.2 / 174.1 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
+| logic bench around the model (bank and standalone column) | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
+| reset test | 0 unknown outputs | 0 | typical only | RTL in Icarus | `signoff run` |
+| routed bank logic at 200 MHz, 5% derate: violations | 0 | 0 | slow and fast Liberty | routed, 3,821 cells | `signoff run` |
+| the same, worst setup slack | at least 0 ns | +0.216 ns | slow and fast Liberty | routed | `signoff run` |
+| the same, worst hold slack | at least 0 ns | +0.127 ns | slow and fast Liberty | routed | `signoff run` |
+
+The far column's codes at tt and ss: @@COLTTSS@@
+
+The project's own rows, with limits of our own:
+
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| hold_retained_low: the lower of the two FG steps kept 1 ms after a step of +0.25 or -0.25 pH | at least 0.9 | 0.976 / 0.986 / 0.961 | tt / ss / ff | extracted | `signoff run` |
+| hold_retained_high: the higher of the two | at most 1.1 | 1.006 / 1.010 / 0.975 | tt / ss / ff | extracted | `signoff run` |
+| shift_phase_margin: the replica's level-shift loop | at least 45 degrees | 76 / 76 / 76 (no overshoot, a lower bound) | tt / ss / ff | extracted | `signoff run` |
+| comparator_errors: wrong decisions on a +-1 mV pattern at the bank ramp's levels of codes 10, 128 and 245 | 0 | 0 / 0 / 1, unmet and listed | tt / ss / ff | extracted | `signoff run` |
+| model_steps: the model's steps against the transistors' | at most 2 codes | 1.02 / 0.98 / 1.25 | tt / ss / ff | model against extracted | `signoff run` |
+| model_codes: the model's codes against the transistors' | at most 3 codes | 1.47 / 2.02 / 2.90 | tt / ss / ff | model against extracted | `signoff run` |
+| ramp_line_linearity: the bank's ramp at the far column, codes 10 to 245 | at most 0.5 LSB | 0.143 / 0.145 / 0.169 LSB | tt / ss / ff | extracted | `signoff run` |
+| ramp_far_near: far against near column | at most 0.25 LSB | 0.012 / 0.012 / 0.012 LSB | tt / ss / ff | extracted | `signoff run` |
+| ramp_mim_share: code change from the line's share at the bcs MIM | at most 2% | 1.65 / 1.52 / 1.80% | tt / ss / ff | extracted | `signoff run` |
+| phase_edge_far: slowest phase or clock edge at the far column | at most 0.2 ns | 0.107 / 0.152 / 0.082 ns | tt / ss / ff | extracted, kit drivers | `signoff run` |
+| column_current_far_near: far column's I_REP against the near one's | at most 0.6% | 0.009 / 0.015 / 0.009% | tt / ss / ff | extracted | `signoff run` |
+| ramp_reset: VRAMP back within 0.5 mV of VDD | at most 235 ns | 46.6 / 55.8 / 40.9 ns | tt / ss / ff | extracted | `signoff run` |
+| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no figure: the deck passed its 25-minute limit | tt / ss / ff | | `signoff run` |
+| bank_power: a column of the bank | at most 30 uW | no figure (as the power row) | tt | | `signoff run` |
+| reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 14.0 (30 samples); 17.1 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
+| code_window_yield (stretch) | 1 | 1.0 (30 samples); 0.977 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
+| pixel_replica current_ratio | 0.92 to 1.08 | worst 1.025 | ff | extracted | `signoff run signoff/pixel_replica.toml` |
+| integrator integrated_step at 28 nA | 300 to 480 mV | worst 343.5 mV | ss | extracted | `signoff run signoff/integrator.toml` |
+| follower headroom at IN = 0.60 V | at most 500 mV | worst 392 mV | ss | extracted | `signoff run signoff/follower.toml` |
+| comparator decision_errors through the drawn followers | 0 | 0 | every corner | extracted | `signoff run signoff/comparator.toml` |
+| bias irep_ratio | 0.027 to 0.0352 | worst 0.0285 | ss | extracted | `signoff run signoff/bias.toml` |
+| ramp_gen linearity, the bank's ramp with 64 followers | at most 0.5 LSB | worst 0.127 LSB | ff | extracted | `signoff run signoff/ramp_gen.toml` |
+| bias_ref iout_spread: spread of the 64 column currents over IREF | at most 1% | worst 0.056% | ss | extracted | `signoff run signoff/bias_ref.toml` |
+
+The eight cell configurations end in SIGNOFF PASS (areas: pixel_replica 738 um2, integrator 163 um2,
+follower 207 um2, comparator 215 um2, bias 1,139 um2, ramp_gen 11,917 um2, bias_ref 8,457 um2). The
+model's codes are compared with the sense bench's, both read from N1 through the ramp's start and
+step per code; the model's own codes through the logic sit 1 to 2 above that estimate, the logic's
+latency. The 10 to 17 codes by which the model sat below the sense bench earlier came from the sense
+bench, which released FG while VRST was still settling from its first precharge (Design failures);
+the model now also carries the pixel current's fall with N0.
 
 ## Commands
 
@@ -102,26 +156,17 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The run of .ci/run behind the tables, in a clean clone with an empty HOME and nothing else on the
-machine, took 45 minutes (2,688 s) on 8 cores, against an aim of 30 minutes, which it misses; the
-models configuration's rows took 2,598 s of it. Of the two runs started on 2026-12-21 with the default
-gmin, one took 63 minutes (3,806 s) while other simulations shared the machine, its longest runs
-the column at tt and ff (about 58 minutes each with the 0.5 ns step, beside the power bench and
-`make typical`'s column), and the other 45 minutes (2,677 s). Two earlier runs, before the
-step was held, took 51 and 50 minutes and failed on the column at ss and ff. Every configuration in
-signoff/ and `make typical` start at once; the six drawn cells' runs end within three minutes, and
-the models configuration sets the time. With the hold's pixel the column and power benches run slower than
-before: each column run took about 33 to 35 minutes on one core (20 to 22 with the earlier pixel) and
-the power bench about 44 to 50 (27 to 28), for the 1,672 transistors of the synthesised logic over
-one conversion. With the 0.5 ns step a column run took about 48 minutes (three corners of
-`signoff sim` at once, beside five other ngspice runs on the 8 cores). A 0.3 us stretch of the
-power deck (hand runs of the extracted deck) took 6% less processor time with the earlier pixel and
-18% less with ngspice's KLU solver, which the deck does not use; device evaluation is nine tenths of
-its time, so the slower CI is not the pixel's doing alone, and its cause is not found. The hold and level-shift benches
-take under a minute a corner, the model bench about two, the logic bench 15 s and the OpenROAD flow
-about 2.5 minutes on three cores. The power bench simulates the Yosys netlist of column_ctrl, not the
-routed one: the routed block has 295 cells against the 130 of the Yosys netlist, and the bench's time
-grows with the transistor count.
+The clean-clone run of .ci/run on 2026-12-22 behind the tables (in a clone of main at aa49cdf with
+../shared beside it, an empty HOME and CI=true) @@CIRESULT@@ Every configuration in signoff/ and
+`make typical` start at once. The eight cell configurations ended in SIGNOFF PASS within 16 minutes.
+In the models configuration the bank column bench sets the time: it simulates 376 transistors and
+1,207 extracted capacitors where the standalone deck had about 155 transistors, and took 82 minutes
+of processor time at ff (`signoff sim`), against 33 to 35 for the standalone deck, so CI misses its
+30-minute aim by far. The power bench's transistor run passed its own 30-minute limit there, and the
+crosstalk deck its 25-minute limit, both with about ten other simulations on the 8 cores, so neither
+gave a figure. The power bench now runs the shared logic's power beside its transistor run and
+allows it 60 minutes; no run has shown whether that is enough. The flow of the bank's logic took
+17 minutes on two cores, and the 300-sample window yield 111 minutes on three, outside CI.
 
 ## Design
 
