@@ -165,7 +165,7 @@ of processor time at ff (`signoff sim`), against 33 to 35 for the standalone dec
 30-minute aim by far. The power bench's transistor run passed its own 30-minute limit there, and the
 crosstalk deck its 25-minute limit, both with about ten other simulations on the 8 cores, so neither
 gave a figure. The power bench now runs the shared logic's power beside its transistor run and
-allows it 60 minutes; no run has shown whether that is enough. The flow of the bank's logic took
+allows it 60 minutes, and the crosstalk deck 90; no run has shown whether that is enough. The flow of the bank's logic took
 17 minutes on two cores, and the 300-sample window yield 111 minutes on three, outside CI.
 
 ## Design
