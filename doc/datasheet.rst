@@ -207,7 +207,7 @@ trapped-charge step applied before it.
    * -
      -
      - tt / ss
-     - @@DSCOL@@
+     - no figure yet: the clean-clone runs passed the bench's 90-minute limit
    * - FG droop over 20.8 us after reset
      - at most 0.3 mV
      - ff, 70 C

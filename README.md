@@ -73,7 +73,7 @@ specification's.
 | the same, worst setup slack | at least 0 ns | +0.216 ns | slow and fast Liberty | routed | `signoff run` |
 | the same, worst hold slack | at least 0 ns | +0.127 ns | slow and fast Liberty | routed | `signoff run` |
 
-The far column's codes at tt and ss: @@COLTTSS@@
+The far column's codes at tt and ss: no figure: in the clean-clone run their runs passed the bench's 90-minute limit beside the other simulations.
 
 The project's own rows, with limits of our own:
 
@@ -157,7 +157,7 @@ limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that
 is listed in signoff/pending with its reason, and CI prints that list.
 
 The clean-clone run of .ci/run on 2026-12-22 behind the tables (in a clone of main at aa49cdf with
-../shared beside it, an empty HOME and CI=true) @@CIRESULT@@ Every configuration in signoff/ and
+../shared beside it, an empty HOME and CI=true) exited with 2 after 6,433 s: the models configuration failed, because the power, crosstalk and column benches passed their time limits and gave no value. Every configuration in signoff/ and
 `make typical` start at once. The eight cell configurations ended in SIGNOFF PASS within 16 minutes.
 In the models configuration the bank column bench sets the time: it simulates 376 transistors and
 1,207 extracted capacitors where the standalone deck had about 155 transistors, and took 82 minutes
