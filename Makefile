@@ -27,18 +27,19 @@ test-python:
 	python3 -m pytest -q tests
 
 # Every configuration starts at once, so that the short ones fill the cores that the long column
-# and power benches leave idle, and the README's typical run goes beside them. Each run's report is
-# printed whole when it ends.
+# and power benches leave idle. Each run's report is printed whole when it ends. The README's
+# figures are read from these runs' reports (build/signoff/NAME/report.json); the whole column at
+# typical runs once, inside the models configuration, and not again beside it.
 signoff: cosim synth layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUNS) typical) $(RUNS) typical
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUNS)) $(RUNS)
 
 run-%:
-	signoff run signoff/$*.toml
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp signoff run signoff/$*.toml; status=$$?; rm -rf $$tmp; exit $$status
 
-# The whole column at typical: the three codes, then the sensitivity at N1
-# (own folders, because signoff run empties build/signoff/beakion while it runs beside this)
+# Outside CI: the whole column at typical, the three codes, then the sensitivity at N1, in folders
+# of their own (signoff run empties build/signoff/beakion while it runs)
 typical: cosim layout
 	signoff sim signoff/beakion.toml column --corner $(TYPICAL) --out build/typical/column
 	signoff sim signoff/beakion.toml sense --corner $(TYPICAL) --samples 0 --out build/typical/sense
@@ -63,8 +64,11 @@ $(SYNTH)/column_ctrl.spice $(SYNTH)/column_capture.spice &: $(RTL) scripts/synth
 # drawn cells, from the one layout script
 layout: $(GDS)
 
+# The kit's cell library writes its pre-processed modules to the temporary folder under fixed names
+# and removes them, so drawings that run side by side (make -j, signoff's fault builds) each get
+# a folder of their own
 build/gds/%.gds: layout/draw.py
-	$(KLAYOUT) -r layout/draw.py -rd cells=$*
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/draw.py -rd cells=$*; status=$$?; rm -rf $$tmp; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges, and the whole
 # column once at ff, 1.08 V, 70 C; outside CI, results in Crossings of the specification's ranges

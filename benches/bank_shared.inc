@@ -7,14 +7,12 @@ Xramp vramp_near rrst_b ramp_en vbn_ramp vdd 0 ramp_gen
 * phase and ramp drivers
 * These are the cells of bank_drivers less its comparator clock and count-bus drivers, which would
 * sit idle here because the co-simulated logic gates the clock and captures the code itself; they
-* cost a quarter of the run time. tests/test_bank_benches.py holds them to bank_drivers.
-Xdrive_pre0 pre_near pre_logic vdd 0 sg13g2_buf_16
-Xdrive_pre1 pre_near pre_logic vdd 0 sg13g2_buf_16
-Xdrive_smp0 smp_near smp_logic vdd 0 sg13g2_buf_16
-Xdrive_smp1 smp_near smp_logic vdd 0 sg13g2_buf_16
-Xdrive_hrst0 hrst_near hrst_logic vdd 0 sg13g2_buf_16
-Xdrive_hrst1 hrst_near hrst_logic vdd 0 sg13g2_buf_16
-Xdrive_rst0 rst_near rst_logic vdd 0 sg13g2_buf_16
+* cost a quarter of the run time. m = 2 stands for two cells in parallel, as in bank_drivers, which
+* tests/test_bank_benches.py holds them to.
+Xdrive_pre pre_near pre_logic vdd 0 sg13g2_buf_16 m=2
+Xdrive_smp smp_near smp_logic vdd 0 sg13g2_buf_16 m=2
+Xdrive_hrst hrst_near hrst_logic vdd 0 sg13g2_buf_16 m=2
+Xdrive_rst rst_near rst_logic vdd 0 sg13g2_buf_16
 Xdrive_rrst rrst_b rrst_logic vdd 0 sg13g2_buf_2
 Xdrive_ramp_en ramp_en ramp_en_logic vdd 0 sg13g2_buf_1
 

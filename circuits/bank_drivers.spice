@@ -4,37 +4,26 @@
 
 * phase lines
 * One sg13g2_buf_16 gave 0.24 ns at the far end of PRE_B and HRST_B at ss, so those take two in
-* parallel, inputs and outputs joined.
-Xpre0 PRE_B PRE_IN VDD VSS sg13g2_buf_16
-Xpre1 PRE_B PRE_IN VDD VSS sg13g2_buf_16
-Xsmp0 SMP_B SMP_IN VDD VSS sg13g2_buf_16
-Xsmp1 SMP_B SMP_IN VDD VSS sg13g2_buf_16
-Xhrst0 HRST_B HRST_IN VDD VSS sg13g2_buf_16
-Xhrst1 HRST_B HRST_IN VDD VSS sg13g2_buf_16
-Xrst0 RST RST_IN VDD VSS sg13g2_buf_16
+* parallel, inputs and outputs joined. m = k stands for k cells side by side with inputs and outputs
+* joined: ngspice scales every device and capacitor of the cell by k, which gives the same edge as
+* k instances (0.001 ps apart on 400 fF) and evaluates the cell once.
+Xpre PRE_B PRE_IN VDD VSS sg13g2_buf_16 m=2
+Xsmp SMP_B SMP_IN VDD VSS sg13g2_buf_16 m=2
+Xhrst HRST_B HRST_IN VDD VSS sg13g2_buf_16 m=2
+Xrst RST RST_IN VDD VSS sg13g2_buf_16
 
 * comparator clock line, 0.5 pF of line and 64 clock-gate pins (one buf_16 gave 0.31 ns at ss)
-Xclock0 CMP_CLK CLK_IN VDD VSS sg13g2_buf_16
-Xclock1 CMP_CLK CLK_IN VDD VSS sg13g2_buf_16
-Xclock2 CMP_CLK CLK_IN VDD VSS sg13g2_buf_16
+Xclock CMP_CLK CLK_IN VDD VSS sg13g2_buf_16 m=3
 
 * count bus, 0.33 pF a line (one buf_16 gave 0.27 ns at ss)
-Xbus0_0 BUS0 BUS_IN0 VDD VSS sg13g2_buf_16
-Xbus0_1 BUS0 BUS_IN0 VDD VSS sg13g2_buf_16
-Xbus1_0 BUS1 BUS_IN1 VDD VSS sg13g2_buf_16
-Xbus1_1 BUS1 BUS_IN1 VDD VSS sg13g2_buf_16
-Xbus2_0 BUS2 BUS_IN2 VDD VSS sg13g2_buf_16
-Xbus2_1 BUS2 BUS_IN2 VDD VSS sg13g2_buf_16
-Xbus3_0 BUS3 BUS_IN3 VDD VSS sg13g2_buf_16
-Xbus3_1 BUS3 BUS_IN3 VDD VSS sg13g2_buf_16
-Xbus4_0 BUS4 BUS_IN4 VDD VSS sg13g2_buf_16
-Xbus4_1 BUS4 BUS_IN4 VDD VSS sg13g2_buf_16
-Xbus5_0 BUS5 BUS_IN5 VDD VSS sg13g2_buf_16
-Xbus5_1 BUS5 BUS_IN5 VDD VSS sg13g2_buf_16
-Xbus6_0 BUS6 BUS_IN6 VDD VSS sg13g2_buf_16
-Xbus6_1 BUS6 BUS_IN6 VDD VSS sg13g2_buf_16
-Xbus7_0 BUS7 BUS_IN7 VDD VSS sg13g2_buf_16
-Xbus7_1 BUS7 BUS_IN7 VDD VSS sg13g2_buf_16
+Xbus0 BUS0 BUS_IN0 VDD VSS sg13g2_buf_16 m=2
+Xbus1 BUS1 BUS_IN1 VDD VSS sg13g2_buf_16 m=2
+Xbus2 BUS2 BUS_IN2 VDD VSS sg13g2_buf_16 m=2
+Xbus3 BUS3 BUS_IN3 VDD VSS sg13g2_buf_16 m=2
+Xbus4 BUS4 BUS_IN4 VDD VSS sg13g2_buf_16 m=2
+Xbus5 BUS5 BUS_IN5 VDD VSS sg13g2_buf_16 m=2
+Xbus6 BUS6 BUS_IN6 VDD VSS sg13g2_buf_16 m=2
+Xbus7 BUS7 BUS_IN7 VDD VSS sg13g2_buf_16 m=2
 
 * local to the ramp: the reset switch's gate (about 70 fF) and the steering pair
 Xrrst RRST_B RRST_IN VDD VSS sg13g2_buf_2

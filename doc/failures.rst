@@ -682,3 +682,26 @@ Bank power bench gave no figure in CI
     the slice and the shared part can run as two decks side by side, and the
     count bus and its drivers, which need no column on transistors, can run
     over a few slots and be scaled to the conversion.
+
+Drawings side by side lost the kit's pre-processed modules
+    The kit's cell library writes each PCell module, pre-processed, to the
+    temporary folder under a fixed name (such as via_stack_code_pre.py),
+    loads it and removes it. Two drawings at once (make -j layout, or
+    signoff's fault builds of bias beside another configuration's) removed
+    each other's file, and one stopped with FileNotFoundError: the bias
+    configuration's fault bias_unit_drain_on_pg failed its build in a
+    clean-clone run, and make -j4 layout failed three cells here. Each
+    drawing, and each signoff run, now gets a temporary folder of its own.
+
+Bank column bench: where its time goes
+    On a quiet machine at tt, the first 0.8 us of the bank column deck took
+    147 s, 90% of it in device evaluation over 11,040 time points. The 308
+    transistors of the seven extracted buf_16 phase drivers took 62 s of it
+    (the kit's schematic of the same cells, 4 devices each, took 85 s in
+    all), and bias_ref's 143 transistors 32 s (bench currents in its place:
+    115 s). The two buf_16 on each of PRE_B, SMP_B and HRST_B now stand as
+    one instance with m = 2, which ngspice evaluates once and scales: the
+    edge into 400 fF matched two instances to 0.001 ps. The whole deck
+    (11 us) took 313 s a 1.7 us stretch before this, about 34 minutes at tt
+    on a quiet machine, against 82 processor minutes in the loaded
+    clean-clone run.
