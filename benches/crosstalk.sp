@@ -118,10 +118,11 @@ meas tran second4 find v(code4) at=4.56u
 meas tran second5 find v(code5) at=4.56u
 meas tran second6 find v(code6) at=4.56u
 meas tran second7 find v(code7) at=4.56u
-let code_first = (first0 > half) + 2 * (first1 > half) + 4 * (first2 > half) + 8 * (first3 > half)
-let code_first = code_first + 16 * (first4 > half) + 32 * (first5 > half) + 64 * (first6 > half) + 128 * (first7 > half)
-let code_second = (second0 > half) + 2 * (second1 > half) + 4 * (second2 > half) + 8 * (second3 > half)
-let code_second = code_second + 16 * (second4 > half) + 32 * (second5 > half) + 64 * (second6 > half) + 128 * (second7 > half)
+* 'gt', because ngspice reads '>' in a let line as an output redirect
+let code_first = (first0 gt half) + 2 * (first1 gt half) + 4 * (first2 gt half) + 8 * (first3 gt half)
+let code_first = code_first + 16 * (first4 gt half) + 32 * (first5 gt half) + 64 * (first6 gt half) + 128 * (first7 gt half)
+let code_second = (second0 gt half) + 2 * (second1 gt half) + 4 * (second2 gt half) + 8 * (second3 gt half)
+let code_second = code_second + 16 * (second4 gt half) + 32 * (second5 gt half) + 64 * (second6 gt half) + 128 * (second7 gt half)
 
 * the other columns' decisions in frames 1 (pH 7.25) and 2 (pH 6.75), in cycles
 meas tran others_first when v(cmp_others)=$&half rise=1 from=1.62u to=3.22u

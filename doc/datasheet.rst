@@ -219,7 +219,7 @@ trapped-charge step applied before it.
    * - Column power, converting every 1.6 us
      - at most 70 uW (ours: 30 uW in a bank)
      - tt
-     - no figure on the bank yet (see Power)
+     - 35.11 uW a column of the bank (``signoff sim``; ours missed, see Power)
    * - Input-referred noise of a reading (estimate from .noise)
      - at most 0.015 pH rms
      - tt
@@ -262,17 +262,47 @@ its deck passed its 25-minute limit in the clean-clone run.
 Power
 -----
 
-The bank's power has not been measured yet. The power bench simulates a
-column slice (its comparator, capture as 428 kit transistors, followers and
-the rest) and the shared part (drivers with the lines' loads, ramp_gen,
-bias_ref) on transistors over one conversion, and adds the shared logic's
-power; in the clean-clone run of 2026-12-22 its transistor run passed its
-30-minute limit and gave no value. The shared logic, bank_ctrl routed by the
-stock flow, draws 248.3 uW at the typical Liberty with the logic bench's
-activity (OpenSTA, ``python3 flow/power.py``), 3.9 uW a column: registers
-151.5 uW (the eight Gray bus flops about 97 uW of it), clock 75.9 uW and logic
-20.9 uW. The plan's budget for a column of the bank is 26 uW (comparator 12,
-clock gate and capture 7, followers, pixel and bias 3, shared part 4).
+A column of the bank draws 35.11 uW at tt, 1.2 V, 27 C (``signoff sim
+signoff/beakion.toml power --corner tt_1p20V_27C`` on 2026-12-22, cells
+extracted), against the locked 70 uW and against our own 30 uW, which is
+missed and listed as open. The power bench simulates a column slice (its
+comparator, clock gate and capture as 428 kit transistors, followers and the
+rest) and the shared part (drivers with the lines' loads, ramp_gen, bias_ref)
+on transistors over one conversion at pH 7.0 (crossing at cycle 149), each
+group on a supply of its own, and adds the shared logic's power from OpenSTA
+on the routed bank_ctrl with the logic bench's activity. The run took 25
+minutes.
+
+.. list-table:: Power of one column of 64, tt
+   :header-rows: 1
+
+   * - part
+     - uW a column
+     - plan's budget
+   * - comparator, clocked to its crossing and once at cycle 304
+     - 11.12
+     - 12
+   * - clock gate and capture (428 kit transistors)
+     - 11.53
+     - 7
+   * - two followers
+     - 2.48
+     - 3 (with the next row)
+   * - pixel, replica, integrator and bias cell
+     - 1.03
+     -
+   * - shared: bank_ctrl 248.3, drivers and lines 236.4, bias_ref 84.5,
+       ramp 3.8 uW, over 64
+     - 8.95
+     - 4
+   * - total
+     - 35.11
+     - 26
+
+The drivers' share is mostly the comparator clock line to the 64 clock gates
+at 200 MHz; bank_ctrl's 248.3 uW (3.9 uW a column) is registers 151.5 uW (the
+eight Gray bus flops about 97 uW of it), clock 75.9 uW and logic 20.9 uW.
+The capture and the shared part are the two terms over their budget.
 
 The standalone column (N = 1) drew 64.4 uW with its own count and sequencer in
 the clean-clone run before the bank, with the standalone ramp of 100 nA; with

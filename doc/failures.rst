@@ -705,3 +705,11 @@ Bank column bench: where its time goes
     (11 us) took 313 s a 1.7 us stretch before this, about 34 minutes at tt
     on a quiet machine, against 82 processor minutes in the loaded
     clean-clone run.
+
+Crosstalk deck's codes lost to an output redirect
+    The first crosstalk run to reach its end (signoff sim at tt, 45 minutes
+    of processor time) measured every bit of both codes and then gave no
+    value: ngspice read the '>' of "(first0 > half)" in its let lines as an
+    output redirect ("ambiguous output redirect") and left the codes
+    undefined. The bits it printed read 157 and 156, a shift of 1 code. The
+    let lines now compare with 'gt'.
