@@ -52,7 +52,7 @@ benches extracted from the kit's layout as well. The locked rows are measured on
 bench is the far column of the bank, at the far end of its ramp line, phase lines and rails, with the
 bank's reference, ramp and drivers on transistors and the bank's logic co-simulated. The figures are
 from the clean-clone run of .ci/run on 2026-12-22 at the commit named in Sign-off (`signoff run` of
-the configuration named, and `make typical` beside it). The limits in the first table are the
+the configuration named). The limits in the first table are the
 specification's.
 
 | row | limit | figure | corner | from | run |
@@ -60,11 +60,11 @@ specification's.
 | sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 149.0 / 129.7 / 166.3 mV/pH | tt / ss / ff | extracted | `signoff run` |
 | sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.5% (30 samples); 7.7% (300 samples) | tt | extracted | `signoff run`; `make window-yield` |
 | sensitivity, stretch | at least 150 mV/pH | 149.0 mV/pH, unmet | tt | extracted | `signoff run` |
-| whole column, smallest step (function_typ, column_step) | at least 15 codes | 18 at ff (codes 206, 187, 169); tt and ss: see below | ff | extracted, far column of the bank | `signoff sim ... column --corner ff_1p32V_70C` |
+| whole column, smallest step (function_typ, column_step) | at least 15 codes | 19 / 19 / 18 (codes 212 to 172, 222 to 181, 206 to 169) | tt / ss / ff | extracted, far column of the bank | `signoff run` |
 | whole column, lowest / highest code | at least 10 / at most 245 | 169 / 206 | ff | as above | as above |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0123 mV | ff, 70 C | extracted | `signoff run` |
-| column power converting every 1.6 us | at most 70 uW | no figure on the bank (the bench's transistor run passed its limit) | tt | | `signoff run` |
-| column power, stretch | at most 30 uW | no figure on the bank | tt | | `signoff run` |
+| column power converting every 1.6 us | at most 70 uW | 35.11 uW a column of the bank | tt | extracted, slice and shared part on transistors, bank_ctrl from OpenSTA | `signoff run` |
+| column power, stretch | at most 30 uW | 35.11 uW, unmet | tt | as above | `signoff run` |
 | input-referred noise of a reading | at most 0.015 pH rms | 0.0092 pH rms | tt | estimate from .noise, extracted | `signoff run` |
 | model against transistors on sensitivity | within 10% | 4.1 / 4.2 / 4.8% (model 155.1 / 135.2 / 174.1 mV/pH) | tt / ss / ff | model against extracted | `signoff run` |
 | logic bench around the model (bank and standalone column) | 0 failures | 0 | typical only | RTL and model in Icarus | `signoff run` |
@@ -73,7 +73,7 @@ specification's.
 | the same, worst setup slack | at least 0 ns | +0.216 ns | slow and fast Liberty | routed | `signoff run` |
 | the same, worst hold slack | at least 0 ns | +0.127 ns | slow and fast Liberty | routed | `signoff run` |
 
-The far column's codes at tt and ss: no figure: in the clean-clone run their runs passed the bench's 90-minute limit beside the other simulations.
+The far column's codes at pH 6.75 and 7.25: 212 and 172 at tt, 222 and 181 at ss, 206 and 169 at ff (clean-clone `signoff run`); each corner's run took 49 processor minutes there.
 
 The project's own rows, with limits of our own:
 
@@ -91,8 +91,8 @@ The project's own rows, with limits of our own:
 | phase_edge_far: slowest phase or clock edge at the far column | at most 0.2 ns | 0.107 / 0.152 / 0.082 ns | tt / ss / ff | extracted, kit drivers | `signoff run` |
 | column_current_far_near: far column's I_REP against the near one's | at most 0.6% | 0.009 / 0.015 / 0.009% | tt / ss / ff | extracted | `signoff run` |
 | ramp_reset: VRAMP back within 0.5 mV of VDD | at most 235 ns | 46.6 / 55.8 / 40.9 ns | tt / ss / ff | extracted | `signoff run` |
-| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no figure: the deck passed its 25-minute limit | tt / ss / ff | | `signoff run` |
-| bank_power: a column of the bank | at most 30 uW | no figure (as the power row) | tt | | `signoff run` |
+| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no value: the deck's let lines read '>' as a redirect (fixed after the run, not rerun in CI); the code bits it printed read 157 to 156, 53 to 53 and 190 to 189, shifts of 1 / 0 / 1 | tt / ss / ff | extracted | `signoff run`, bits read from its logs |
+| bank_power: a column of the bank | at most 30 uW | 35.11 uW, unmet and listed (slice 26.16, shared 8.95) | tt | as the power row | `signoff run` |
 | reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 14.0 (30 samples); 17.1 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
 | code_window_yield (stretch) | 1 | 1.0 (30 samples); 0.977 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
 | pixel_replica current_ratio | 0.92 to 1.08 | worst 1.025 | ff | extracted | `signoff run signoff/pixel_replica.toml` |
@@ -156,17 +156,16 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The clean-clone run of .ci/run on 2026-12-22 behind the tables (in a clone of main at aa49cdf with
-../shared beside it, an empty HOME and CI=true) exited with 2 after 6,433 s: the models configuration failed, because the power, crosstalk and column benches passed their time limits and gave no value. Every configuration in signoff/ and
-`make typical` start at once. The eight cell configurations ended in SIGNOFF PASS within 16 minutes.
-In the models configuration the bank column bench sets the time: it simulates 376 transistors and
-1,207 extracted capacitors where the standalone deck had about 155 transistors, and took 82 minutes
-of processor time at ff (`signoff sim`), against 33 to 35 for the standalone deck, so CI misses its
-30-minute aim by far. The power bench's transistor run passed its own 30-minute limit there, and the
-crosstalk deck its 25-minute limit, both with about ten other simulations on the 8 cores, so neither
-gave a figure. The power bench now runs the shared logic's power beside its transistor run and
-allows it 60 minutes, and the crosstalk deck 90; no run has shown whether that is enough. The flow of the bank's logic took
-17 minutes on two cores, and the 300-sample window yield 111 minutes on three, outside CI.
+The clean-clone run of .ci/run on 2026-12-22 behind the tables (in a clone of main at 92a7a79 with
+../shared beside it, an empty HOME and CI=true, on an 8-core machine) exited with 2 after 55.5 minutes
+(347 processor minutes): the seven cell configurations ended in SIGNOFF PASS, and the models
+configuration in SIGNOFF FAIL, because the crosstalk row gave no value at any corner (a fault in the
+deck's control lines, fixed since and not yet run in CI) beside the listed comparator_errors and
+bank_power. The longest runs were the bank column bench, 49 processor minutes a corner (it was 82
+before its parallel drivers ran as one instance with m = 2), the crosstalk deck, 41 to 43, and the
+power bench, 26. CI misses its 30-minute aim. The whole column at typical no longer runs a second time
+beside the configurations (`make typical`, outside CI). The flow of the bank's logic took 17 minutes
+on two cores, and the 300-sample window yield 111 minutes on three, outside CI.
 
 ## Design
 
