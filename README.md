@@ -91,7 +91,7 @@ The project's own rows, with limits of our own:
 | phase_edge_far: slowest phase or clock edge at the far column | at most 0.2 ns | 0.107 / 0.152 / 0.082 ns | tt / ss / ff | extracted, kit drivers | `signoff run` |
 | column_current_far_near: far column's I_REP against the near one's | at most 0.6% | 0.009 / 0.015 / 0.009% | tt / ss / ff | extracted | `signoff run` |
 | ramp_reset: VRAMP back within 0.5 mV of VDD | at most 235 ns | 46.6 / 55.8 / 40.9 ns | tt / ss / ff | extracted | `signoff run` |
-| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no value: the deck's let lines read '>' as a redirect (fixed after the run, not rerun in CI); the code bits it printed read 157 to 156, 53 to 53 and 190 to 189, shifts of 1 / 0 / 1 | tt / ss / ff | extracted | `signoff run`, bits read from its logs |
+| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no value: the deck's let lines read '>' as a redirect (fixed after the run, not rerun in CI); the code bits it printed read 157 to 156, 53 to 53 and 190 to 189, shifts of 1 / 0 / 1; the fixed deck reads 1 code at tt, met | tt / ss / ff | extracted | `signoff run`, bits read from its logs; `signoff sim ... crosstalk --corner tt_1p20V_27C` |
 | bank_power: a column of the bank | at most 30 uW | 35.11 uW, unmet and listed (slice 26.16, shared 8.95) | tt | as the power row | `signoff run` |
 | reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 14.0 (30 samples); 17.1 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
 | code_window_yield (stretch) | 1 | 1.0 (30 samples); 0.977 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
