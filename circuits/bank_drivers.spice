@@ -5,8 +5,8 @@
 * phase lines
 * One sg13g2_buf_16 gave 0.24 ns at the far end of PRE_B and HRST_B at ss, so those take two in
 * parallel, inputs and outputs joined. m = k stands for k cells side by side with inputs and outputs
-* joined: ngspice scales every device and capacitor of the cell by k, which gives the same edge as
-* k instances (0.001 ps apart on 400 fF) and evaluates the cell once.
+* joined: ngspice scales every device and capacitor of the cell by k, which gave the same edge as
+* k instances on 400 fF to the printed 0.001 ps, and evaluates the cell once.
 Xpre PRE_B PRE_IN VDD VSS sg13g2_buf_16 m=2
 Xsmp SMP_B SMP_IN VDD VSS sg13g2_buf_16 m=2
 Xhrst HRST_B HRST_IN VDD VSS sg13g2_buf_16 m=2

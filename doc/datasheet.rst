@@ -199,15 +199,12 @@ trapped-charge step applied before it.
      - at most 15%
      - tt
      - 6.5% (30 samples); 7.7% (300 samples, ``make window-yield``)
-   * - Whole column (far column of the bank), codes
+   * - Whole column (far column of the bank), codes at pH 6.75 and 7.25,
+       smallest step
      - 10 to 245, steps of at least 15
-     - ff
-     - 206, 187, 169 (``signoff sim`` of the column bench, passivation for
-       a coupling of 0.3045)
-   * -
-     -
-     - tt / ss
-     - no figure yet: the clean-clone runs passed the bench's 90-minute limit
+     - tt / ss / ff
+     - 212 and 172, 222 and 181, 206 and 169; steps 19 / 19 / 18
+       (clean-clone ``signoff run`` at 92a7a79, extracted)
    * - FG droop over 20.8 us after reset
      - at most 0.3 mV
      - ff, 70 C
@@ -256,8 +253,11 @@ trapped-charge step applied before it.
      - 0 violations, worst setup slack +0.216 ns, worst hold slack +0.127 ns
 
 The crosstalk row of our own (a quiet column's code moves at most 1 code when
-the other 62 columns' crossing moves from pH 7.25 to 6.75) has no figure yet:
-its deck passed its 25-minute limit in the clean-clone run.
+the other 62 columns' crossing moves from pH 7.25 to 6.75) gave no value in the
+clean-clone run at 92a7a79: ngspice read the '>' in the deck's let lines as an
+output redirect. The code bits that run printed read shifts of 1 / 0 / 1 code
+at tt / ss / ff (extracted). The deck now compares with 'gt' and gives 1 code
+at tt, met (``signoff sim``, extracted); ss and ff have not been rerun.
 
 Power
 -----
