@@ -713,3 +713,19 @@ Crosstalk deck's codes lost to an output redirect
     output redirect ("ambiguous output redirect") and left the codes
     undefined. The bits it printed read 157 and 156, a shift of 1 code. The
     let lines now compare with 'gt'.
+
+Comparator output plates too close to the gate lines (M1.e)
+    The Metal1 plates that join M3 and M5 at each output are 1 um wide and
+    ran 0.185 um from the cross-coupled gate line over 1.16 um, under the
+    0.22 um that Metal1 needs beside a line wider than 0.3 um. The kit's
+    KLayout deck passed the cell. The plates now stop 0.22 um from the
+    line, and the device strips still reach the active. In the extraction
+    (signoff extract) the coupling between outp and outn fell by 0.07 fF,
+    and their loads to VDD and VSS still differ by the 0.02 fF they did.
+
+Ramp sink units out of reach of a substrate tie (LU.b)
+    Right of x = 70 um, the upper devices of the sink units reached 24 um
+    from the only tie below them, over the 20 um that LU.b allows from any
+    part of N+ active outside the n-well. The kit's deck only asks that
+    each active touch the 20 um reach, so it passed the cell. The second
+    VSS rail and its tie now run on over the units to the bias unit.

@@ -480,6 +480,7 @@ P_INNER, P_OUTER = 0.85, 1.4
 OUT_VIA = 1.4
 P_STUB = 0.32
 GATE_LINE = 0.31
+M1_WIDE_SPACE = 0.22        # Metal1 beside a line wider than 0.3 um over more than 1 um
 VSS_LANE = 1.99
 LANES = {"inner": 2.9, "outer": 3.35, "clkb": 3.8}
 EDGE = 5.25
@@ -636,7 +637,12 @@ def draw_comparator(layout):
         x0, y0, x1, y1 = span(m1a[1], mq[2])
         box(top, METAL1, 0, y0, s * (mq[0].width() + GAP), y1)
         box(top, METAL1, *span(mq[1], m3[2]))
-        box(top, METAL1, *span(m3[1], m5[2]))
+
+        # The output plate is wider than 0.3 um and runs beside the cross-coupled gate line for over
+        # 1 um, so its inner edge stops 0.22 um from that line (M1.e). The strips still reach the active.
+        x0, y0, x1, y1 = span(m3[1], m5[2])
+        inner = s * (GATE_LINE + 0.155 + M1_WIDE_SPACE)
+        box(top, METAL1, max(x0, inner) if s > 0 else x0, y0, x1 if s > 0 else min(x1, inner), y1)
 
         # M5 and its reset share VSS and the output node
         for a, b in ((m5[1], mr[1]), (m5[2], mr[2])):
@@ -1175,9 +1181,10 @@ def draw_ramp_gen(layout):
     x_vcas = gate_beside(top, cascode, cascode.bottom + 0.59, cascode.bottom + 0.34, cascode.bottom + 0.84, 0.45)
     via1(top, x_vcas, cascode.bottom + 0.59)
 
-    # second VSS rail over the cascode, joined to the first at the left edge
-    box(top, METAL1, -2.5, 93.8, 70.0, 94.4)
-    place(top, "ptap1", {"w": "72.1u", "l": "0.6u"}, -2.3, 93.8)
+    # Second VSS rail over the cascode, joined to the first at the left edge. Its tie runs on to the
+    # bias unit, because the upper sink devices are over 20 um from the first rail's tie (LU.b).
+    box(top, METAL1, -2.5, 93.8, 105.0, 94.4)
+    place(top, "ptap1", {"w": "107.1u", "l": "0.6u"}, -2.3, 93.8)
     box(top, METAL1, -2.5, 64.6, -2.0, 94.4)
 
     # cascode bias diode MNB, long, along the second rail; its gate pad at the drain end
