@@ -177,7 +177,7 @@ before the reset.
 Results
 -------
 
-Every figure is from the clean-clone run of 2026-12-22 (``signoff run`` of the
+Every figure is from the clean-clone run of 2026-12-24 (``signoff run`` of the
 models configuration) with all eight analog cells extracted, unless a row names
 another run. The column rows are measured on the far column of the bank. The
 codes are for pH 6.75, 7.0 and 7.25 after a reset at pH 7.0 with the
@@ -203,8 +203,8 @@ trapped-charge step applied before it.
        smallest step
      - 10 to 245, steps of at least 15
      - tt / ss / ff
-     - 212 and 172, 222 and 181, 206 and 169; steps 19 / 19 / 18
-       (clean-clone ``signoff run`` at 92a7a79, extracted)
+     - 212 and 172, 222 and 181, 206 and 169; steps 19 / 20 / 18
+       (clean-clone ``signoff run`` at a630e32, extracted)
    * - FG droop over 20.8 us after reset
      - at most 0.3 mV
      - ff, 70 C
@@ -253,11 +253,9 @@ trapped-charge step applied before it.
      - 0 violations, worst setup slack +0.216 ns, worst hold slack +0.127 ns
 
 The crosstalk row of our own (a quiet column's code moves at most 1 code when
-the other 62 columns' crossing moves from pH 7.25 to 6.75) gave no value in the
-clean-clone run at 92a7a79: ngspice read the '>' in the deck's let lines as an
-output redirect. The code bits that run printed read shifts of 1 / 0 / 1 code
-at tt / ss / ff (extracted). The deck now compares with 'gt' and gives 1 code
-at tt, met (``signoff sim``, extracted); ss and ff have not been rerun.
+the other 62 columns' crossing moves from pH 7.25 to 6.75) is met with shifts of
+1 / 0 / 1 code at tt / ss / ff (clean-clone ``signoff run`` at a630e32,
+extracted).
 
 Power
 -----

@@ -51,7 +51,7 @@ the models configuration simulates them extracted (capacitance only), with the k
 benches extracted from the kit's layout as well. The locked rows are measured on the bank: the column
 bench is the far column of the bank, at the far end of its ramp line, phase lines and rails, with the
 bank's reference, ramp and drivers on transistors and the bank's logic co-simulated. The figures are
-from the clean-clone run of .ci/run on 2026-12-22 at the commit named in Sign-off (`signoff run` of
+from the clean-clone run of .ci/run on 2026-12-24 at the commit named in Sign-off (`signoff run` of
 the configuration named). The limits in the first table are the
 specification's.
 
@@ -60,7 +60,7 @@ specification's.
 | sensitivity at N1, chord over pH 6.75 to 7.25 | at least 100 mV/pH | 149.0 / 129.7 / 166.3 mV/pH | tt / ss / ff | extracted | `signoff run` |
 | sensitivity spread under mismatch, no trim | sigma at most 15% of the mean | 6.5% (30 samples); 7.7% (300 samples) | tt | extracted | `signoff run`; `make window-yield` |
 | sensitivity, stretch | at least 150 mV/pH | 149.0 mV/pH, unmet | tt | extracted | `signoff run` |
-| whole column, smallest step (function_typ, column_step) | at least 15 codes | 19 / 19 / 18 (codes 212 to 172, 222 to 181, 206 to 169) | tt / ss / ff | extracted, far column of the bank | `signoff run` |
+| whole column, smallest step (function_typ, column_step) | at least 15 codes | 19 / 20 / 18 (codes 212 to 172, 222 to 181, 206 to 169) | tt / ss / ff | extracted, far column of the bank | `signoff run` |
 | whole column, lowest / highest code | at least 10 / at most 245 | 169 / 206 | ff | as above | as above |
 | floating-gate droop over 20 us after reset | at most 0.3 mV | 0.0123 mV | ff, 70 C | extracted | `signoff run` |
 | column power converting every 1.6 us | at most 70 uW | 35.11 uW a column of the bank | tt | extracted, slice and shared part on transistors, bank_ctrl from OpenSTA | `signoff run` |
@@ -73,7 +73,7 @@ specification's.
 | the same, worst setup slack | at least 0 ns | +0.216 ns | slow and fast Liberty | routed | `signoff run` |
 | the same, worst hold slack | at least 0 ns | +0.127 ns | slow and fast Liberty | routed | `signoff run` |
 
-The far column's codes at pH 6.75 and 7.25: 212 and 172 at tt, 222 and 181 at ss, 206 and 169 at ff (clean-clone `signoff run`); each corner's run took 49 processor minutes there.
+The far column's codes at pH 6.75 and 7.25: 212 and 172 at tt, 222 and 181 at ss, 206 and 169 at ff (clean-clone `signoff run`); each corner's run took 54 to 56 processor minutes there.
 
 The project's own rows, with limits of our own:
 
@@ -91,7 +91,7 @@ The project's own rows, with limits of our own:
 | phase_edge_far: slowest phase or clock edge at the far column | at most 0.2 ns | 0.107 / 0.152 / 0.082 ns | tt / ss / ff | extracted, kit drivers | `signoff run` |
 | column_current_far_near: far column's I_REP against the near one's | at most 0.6% | 0.009 / 0.015 / 0.009% | tt / ss / ff | extracted | `signoff run` |
 | ramp_reset: VRAMP back within 0.5 mV of VDD | at most 235 ns | 46.6 / 55.8 / 40.9 ns | tt / ss / ff | extracted | `signoff run` |
-| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | no value: the deck's let lines read '>' as a redirect (fixed after the run, not rerun in CI); the code bits it printed read 157 to 156, 53 to 53 and 190 to 189, shifts of 1 / 0 / 1; the fixed deck reads 1 code at tt, met | tt / ss / ff | extracted | `signoff run`, bits read from its logs; `signoff sim ... crosstalk --corner tt_1p20V_27C` |
+| crosstalk: the far column's code moved by the other 62 columns' crossing | at most 1 code | 1 / 0 / 1 codes | tt / ss / ff | extracted | `signoff run` |
 | bank_power: a column of the bank | at most 30 uW | 35.11 uW, unmet and listed (slice 26.16, shared 8.95) | tt | as the power row | `signoff run` |
 | reset_code_spread (stretch): sigma of the pH 7.0 code under mismatch | at most 7.5 codes | 14.0 (30 samples); 17.1 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
 | code_window_yield (stretch) | 1 | 1.0 (30 samples); 0.977 (300), unmet | tt | extracted | `signoff run`; `make window-yield` |
@@ -103,7 +103,7 @@ The project's own rows, with limits of our own:
 | ramp_gen linearity, the bank's ramp with 64 followers | at most 0.5 LSB | worst 0.127 LSB | ff | extracted | `signoff run signoff/ramp_gen.toml` |
 | bias_ref iout_spread: spread of the 64 column currents over IREF | at most 1% | worst 0.056% | ss | extracted | `signoff run signoff/bias_ref.toml` |
 
-The eight cell configurations end in SIGNOFF PASS (areas: pixel_replica 738 um2, integrator 163 um2,
+The seven cell configurations end in SIGNOFF PASS (areas: pixel_replica 738 um2, integrator 163 um2,
 follower 207 um2, comparator 215 um2, bias 1,139 um2, ramp_gen 11,917 um2, bias_ref 8,457 um2). The
 model's codes are compared with the sense bench's, both read from N1 through the ramp's start and
 step per code; the model's own codes through the logic sit 1 to 2 above that estimate, the logic's
@@ -156,16 +156,15 @@ ihp-sg13g2 platform (in $FLOW_HOME, /opt/orfs/flow by default). It simulates the
 limit. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending with its reason, and CI prints that list.
 
-The clean-clone run of .ci/run on 2026-12-22 behind the tables (in a clone of main at 92a7a79 with
-../shared beside it, an empty HOME and CI=true, on an 8-core machine) exited with 2 after 55.5 minutes
-(347 processor minutes): the seven cell configurations ended in SIGNOFF PASS, and the models
-configuration in SIGNOFF FAIL, because the crosstalk row gave no value at any corner (a fault in the
-deck's control lines, fixed since and not yet run in CI) beside the listed comparator_errors and
-bank_power. The longest runs were the bank column bench, 49 processor minutes a corner (it was 82
-before its parallel drivers ran as one instance with m = 2), the crosstalk deck, 41 to 43, and the
-power bench, 26. CI misses its 30-minute aim. The whole column at typical no longer runs a second time
-beside the configurations (`make typical`, outside CI). The flow of the bank's logic took 17 minutes
-on two cores, and the 300-sample window yield 111 minutes on three, outside CI.
+The clean-clone run of .ci/run on 2026-12-24 behind the tables (in a clone of main at a630e32 with
+../shared beside it, an empty HOME and CI=true, on an 8-core machine) exited with 0 after 61.6 minutes
+(399 processor minutes): the seven cell configurations ended in SIGNOFF PASS, and the models
+configuration in SIGNOFF OPEN, with 27 of its 29 rows met and the listed comparator_errors and
+bank_power missed. The longest runs were the bank column bench, 54 to 56 processor minutes a corner,
+the crosstalk deck, 49, and the power bench, 27. CI misses its 30-minute aim. The whole column at
+typical does not run a second time beside the configurations (`make typical`, outside CI). The flow of
+the bank's logic took 17 minutes on two cores, and the 300-sample window yield 111 minutes on three,
+outside CI.
 
 ## Design
 
