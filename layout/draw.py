@@ -479,7 +479,7 @@ GAP = 0.65                  # active edge to the axis
 P_INNER, P_OUTER = 0.85, 1.4
 OUT_VIA = 1.4
 P_STUB = 0.32
-GATE_LINE = 0.31
+GATE_LINE, GATE_LINE_HALF = 0.31, 0.155
 M1_WIDE_SPACE = 0.22        # Metal1 beside a line wider than 0.3 um over more than 1 um
 VSS_LANE = 1.99
 LANES = {"inner": 2.9, "outer": 3.35, "clkb": 3.8}
@@ -641,8 +641,12 @@ def draw_comparator(layout):
         # The output plate is wider than 0.3 um and runs beside the cross-coupled gate line for over
         # 1 um, so its inner edge stops 0.22 um from that line (M1.e). The strips still reach the active.
         x0, y0, x1, y1 = span(m3[1], m5[2])
-        inner = s * (GATE_LINE + 0.155 + M1_WIDE_SPACE)
-        box(top, METAL1, max(x0, inner) if s > 0 else x0, y0, x1 if s > 0 else min(x1, inner), y1)
+        clear = GATE_LINE + GATE_LINE_HALF + M1_WIDE_SPACE
+        if s > 0:
+            x0 = max(x0, clear)
+        else:
+            x1 = min(x1, -clear)
+        box(top, METAL1, x0, y0, x1, y1)
 
         # M5 and its reset share VSS and the output node
         for a, b in ((m5[1], mr[1]), (m5[2], mr[2])):
@@ -682,7 +686,7 @@ def draw_comparator(layout):
 
         # cross-coupled gates: a Metal1 line beside the axis, reached by the other half's output
         x_line = s * GATE_LINE
-        wire(top, METAL1, x_line, m3[3][1], x_line, m5[3][1], 0.155)
+        wire(top, METAL1, x_line, m3[3][1], x_line, m5[3][1], GATE_LINE_HALF)
         y_plate = (m3[0].bottom + m5[0].top) / 2
         y_out = y_plate + (0.25 if s < 0 else -0.25)
         stack(top, s * OUT_VIA, y_out)
